@@ -1,0 +1,45 @@
+* noise: .noise of the bandpass output at each state's f0, referred to the
+* Norton source's current (in_pa_rthz, pA/rtHz). The output current is read
+* through a 1 V/A current-controlled source in the bench. This is an estimate
+* from .noise, as ngspice's devices are silent in transient.
+.include fixture.spice
+xdut vdd vss ibias iin nsel1 nsel0 ibp ilp coaxtune
+hbp hbp 0 vmbp 1
+isrc vref iin dc 0 ac 1
+vs1 s1 0 dc 0
+vs0 s0 0 dc 0
+.control
+op
+let vtop = v(vdd)
+set vhi = $&vtop
+foreach n 1 2 3 4
+  if $n = 1
+    alter vs1 dc = 0
+    alter vs0 dc = 0
+  end
+  if $n = 2
+    alter vs1 dc = 0
+    alter vs0 dc = $vhi
+  end
+  if $n = 3
+    alter vs1 dc = $vhi
+    alter vs0 dc = 0
+  end
+  if $n = 4
+    alter vs1 dc = $vhi
+    alter vs0 dc = $vhi
+  end
+  ac dec 200 300k 8meg
+  meas ac fpk max_at vm(hbp)
+  let fhi = fpk * 1.001
+  noise v(hbp) isrc lin 2 $&fpk $&fhi
+  * the spectra are in the first of the two plots that each .noise makes
+  let kplot = 2 * $n - 1
+  setplot noise$&kplot
+  let in_pa_rthz = inoise_spectrum[0] * 1e12
+  let on_pa_rthz = onoise_spectrum[0] * 1e12
+  echo in_pa_rthz_n$n = $&in_pa_rthz
+  print in_pa_rthz on_pa_rthz
+end
+.endc
+.end

@@ -1,0 +1,83 @@
+"""make sim: the whole filter at the typical corner, from the schematic.
+
+Runs the benches ac and steps by hand with ngspice (typical models, 1.2 V,
+27 C) in a build folder, and prints per state f0, Q and the gain at f0 from
+the AC response, the AC selectivity |H(f0)/H(3 f0)|, and the transient gain
+and selectivity of the steps bench. Writes docs/plots/bandpass.png, the four
+bandpass responses, when matplotlib is there.
+
+    python3 -m coaxtune.sim BUILD_FOLDER
+"""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+from coaxtune import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def run_deck(name, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(ROOT / "spice"), PDK="ihp-sg13g2")
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", str(ROOT / "benches" / f"{name}.sp")], cwd=folder, env=env, stdout=out, stderr=subprocess.STDOUT)
+    errors = [line for line in log.read_text(errors="replace").splitlines() if line.lower().startswith(("error", "fatal"))]
+    if done.returncode != 0 or errors:
+        raise SystemExit(f"ngspice failed on benches/{name}.sp ({'; '.join(errors[:2]) or 'exit code'}): see {log}")
+
+
+def main(argv):
+    folder = Path(argv[1] if len(argv) > 1 else "build/hand/sim").resolve()
+    run_deck("ac", folder)
+    rows, curves = [], []
+    for n in measure.STATES:
+        table = measure.load_table(folder / f"ac_n{n}.txt")
+        freq, bp = table["frequency"], table["bp"]
+        f0 = measure.peak_frequency(freq, bp)
+        q = measure.quality_factor(freq, bp)
+        gain = 20 * math.log10(measure.magnitude_at(freq, bp, f0))
+        sel = 20 * math.log10(measure.magnitude_at(freq, bp, f0) / measure.magnitude_at(freq, bp, 3 * f0))
+        rows.append([n, f0 / 1e6, q, gain, sel])
+        curves.append((n, freq, bp))
+    run_deck("steps", folder)
+    steps = dict(line.split(" = ") for line in measure.post_steps(folder) if "_n" in line)
+    print("Coaxtune at tt (1.20 V, 27 C), schematic, make sim (benches ac and steps by hand)")
+    print(f"{'n':>2} {'f0 MHz':>8} {'Q':>6} {'gain@f0 dB (AC)':>16} {'sel dB (AC)':>12} {'gain dB (steps)':>16} {'sel dB (steps)':>15}")
+    for n, f0, q, gain, sel in rows:
+        print(f"{n:>2} {f0:8.4f} {q:6.3f} {gain:16.3f} {sel:12.2f} {float(steps[f'gain_n{n}_db']):16.3f} {float(steps[f'sel_n{n}_db']):15.2f}")
+    ratio, law = measure.tuning([row[1] for row in rows])
+    print(f"f0(4)/f0(1) = {ratio:.4f}; f0(n)/(sqrt(n) f0(1)) for n = 2, 3, 4: " + ", ".join(f"{value:.4f}" for value in law))
+    plot(curves, ROOT / "docs" / "plots" / "bandpass.png")
+    return 0
+
+
+def plot(curves, path):
+    try:
+        import matplotlib
+        matplotlib.use("Agg")
+        import matplotlib.pyplot as plt
+    except ImportError:
+        print("matplotlib is not installed: no plot written")
+        return
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fig, ax = plt.subplots(figsize=(6, 3.6), dpi=110)
+    for n, freq, bp in curves:
+        ax.semilogx(freq / 1e6, [20 * math.log10(value) for value in bp], label=f"n = {n}")
+    ax.set_xlabel("frequency (MHz)")
+    ax.set_ylabel("ibp / iin (dB)")
+    ax.set_ylim(-30, 5)
+    ax.grid(True, which="both", alpha=0.3)
+    ax.legend()
+    ax.set_title("Coaxtune bandpass, tt 1.2 V 27 C, schematic (make sim)", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(path)
+    print(f"wrote {path.relative_to(ROOT)}")
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,61 @@
+# Coaxtune block interfaces
+
+The conventions every cell in `cells/` keeps, so that the blocks fit the top
+level `cells/coaxtune.spice`. Sizes and their reasons stand beside the devices
+in each cell file; this page holds only what crosses a block's edge.
+
+## Supplies and shared nets
+
+| net | meaning |
+|---|---|
+| vdd, vss | 1.08 to 1.32 V; vss is the quiet ground of C1 and C2 |
+| vmid | mid-rail, vdd/2 from an rppd divider and two cap_cmim RC sections in `bias`; sets DC levels only, carries no signal current |
+| vgb | gate bias of every bulk-driven pMOS, set in `bias` by a replica (below) |
+| vbp, vbpc | gate and cascode gate of pMOS current sources |
+| vbn, vbnc | gate and cascode gate of nMOS current sinks |
+
+## Unit devices (copy the geometry; scale by ng or by repeated devices)
+
+- PU, pMOS current unit: `sg13_lv_pmos w=2u l=2u`, source at vdd, gate vbp:
+  2 µA. Its cascode PUC: `sg13_lv_pmos w=2u l=0.5u`, gate vbpc.
+- NU, nMOS current unit: `sg13_lv_nmos w=1u l=2u`, source at vss, gate vbn:
+  2 µA. Its cascode NUC: `sg13_lv_nmos w=1u l=0.5u`, gate vbnc.
+- BD, bulk-driven pMOS: `sg13_lv_pmos l=0.5u`, gate vgb, each in its own
+  n-well (its bulk is its input), at 0.25 µA per µm of width. `bias` sets vgb
+  so that a BD device whose well is at vmid and which carries 0.25 µA/µm has
+  its source 100 mV (scaled with vdd/1.2 V) above vmid. Every BD device in the
+  IP runs at that density, so its source sits about 100 mV above its well.
+
+## Signs of the currents (current driven out of a pin into the node outside)
+
+- `cdu`, p conveyor: p is a virtual ground at vmid; a current i pushed into p
+  comes out of x as −i (a CCII−; the sign only inverts the bandpass output).
+- `cdu`, n conveyor: n is a virtual ground at vmid; the current In that R1
+  pushes into n is pulled out of z (i_out(z) = −In), and the conveyor sinks
+  I_Q,bp + In (I_Q,bp about 4 µA) from zc.
+- `ota3`: i_out(xp) = +n·gmb·(v(z) − v(vmid)); xp drives X. xm sinks the
+  lowpass current (with whatever quiescent `outmirror` expects) from xm.
+- `outmirror`: holds zc and xm a gate-source drop below vdd, and sources
+  ibp = I_Q,bp + In and ilp = I_Q,lp + I_LP into the next stage's nMOS mirrors.
+
+With these signs the resonator X → R1 → n → z → OTA3 → X is a negative
+feedback loop: v(X) up, In up, z discharged, i_out(xp) down.
+
+## Power-on hold
+
+`bias` makes hold (high while vmid settles) and holdb inside itself. While
+hold is high it clamps x, n and z to vh, a switched copy of the vmid divider
+(equal to vmid within 1 mV, so that the clamps do not load vmid's filter), and
+keeps vbp at vdd and vbn at vss, so that every current source is off, and vgb
+at vss. vgb is held low, not high: with vgb high the tails' off-leakage would
+float each bulk-driven source up until its source-well junction carried it,
+0.35 to 0.48 V of forward bias in the ramp bench; with vgb low the
+bulk-driven devices stay on and their sources rest on their drains. The other
+blocks need no hold pin.
+
+## Loops brought out for the stability bench
+
+A leaf cell that closes an amplifier loop brings the loop out on a pair of
+pins, which the top level joins on one net and the `stab` bench cuts with a
+probe: `bias` vga (amplifier output) | vgb (replica gate), and srep (replica
+source) | ainm (amplifier input).
