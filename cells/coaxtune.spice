@@ -32,12 +32,15 @@ xom vdd vss vbp vbpc vbn vbnc zc xm ibp ilp outmirror
 * R1: 60 kOhm rppd (260 Ohm/sq typical: 233 squares of 1 um), X to n.
 * Large R1 eases the n conveyor's Zin budget (5% of R1 up to 3 f0max).
 xr1 x n vss rppd w=1u l=233.3u b=0
-* C1 at X: 2.9 pF in all; the cap_cmim is 2.75 pF (42.8 um square at
+* C1 at X: 3.0 pF in all; the cap_cmim is 2.85 pF (43.5 um square at
 * 1.5 fF/um^2), the rest is X's devices, R1's own capacitance and wiring.
-xc1 x vss cap_cmim w=42.8u l=42.8u
-* C2 at z: 3.3 pF in all; the cap_cmim is 3.1 pF (45.5 um square), the rest
-* is the four units' z wells, the conveyor's drains and wiring.
-xc2 z vss cap_cmim w=45.5u l=45.5u
+* C2 at z: 2.93 pF in all; the cap_cmim is 2.73 pF (42.6 um square), the
+* rest is the four units' z wells and lead caps, the conveyor's drains and
+* wiring. From the first whole-filter AC at tt (f0(1) 1.055 MHz, Q(1) 1.11
+* with 2.9 pF and 3.3 pF): C1 C2 down 8% for f0(1) = 1.10 MHz, C1/C2 up 17%
+* for Q(1) = 1.2, the design point.
+xc1 x vss cap_cmim w=43.5u l=43.5u
+xc2 z vss cap_cmim w=42.6u l=42.6u
 
 * Estimated wire and well loads of the top nets until the blocks are drawn.
 * z: four n-wells of the z-side BD devices (about 18 fF each from the

@@ -11,10 +11,12 @@
 *        2 uA - i_out(xm) = 2 uA - I_LP/4, held near vdd-0.46 V
 *   ilp  = 4 x the xm diode current = 8 uA - I_LP (I_LP = n*gm*(v(z)-vmid)),
 *        sourced into the next stage's nMOS input mirror
-*   vbp  not used (the mirrors are diode-fed; vbpc sets their cascodes)
+*   vbp  not used: the mirrors are diode-fed, vbpc sets their cascodes
 * Supply at tt: 4 (zc) + 4 (ibp) + 2 (xm) + 8 (ilp) = 18 uA.
-* Output resistance about 85 MOhm; the output current stays within 1 % up to
-* vdd-0.25 V; gain 1.003 and -0.3 deg at 1 MHz, -0.8 deg at 3 MHz (tt).
+* Output resistance 60-115 MOhm over corners; the output current stays within
+* 1 % up to vdd-0.25 V at tt (vdd-0.23 to vdd-0.27 V over corners, tightest
+* at 85 C); zc -> ibp gain 1.001-1.005, -0.3 deg at 1 MHz and -0.9 deg at
+* 3 MHz; xm -> ilp gain 3.99-4.01, -0.6 deg at 1 MHz, -2 deg at 3 MHz.
 *
 * pMOS slice: main w=2u l=0.5u per 2 uA (l short: mirror pole near 150 MHz);
 * cascode w=3u l=0.5u per 2 uA.  The cascode is wide so that its Vsg leaves

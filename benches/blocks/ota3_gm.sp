@@ -15,6 +15,7 @@
 * unit 1 (gmb/Id of the pair device, 1/V); ratio_gm4 = gm_n4/(4*gm_n1);
 * idd_ota3_n4_ua, idd_outmirror_ua: supply currents.
 .param vdd=1.2
+.options method=gear reltol=1e-4
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
