@@ -23,6 +23,9 @@ vsup vdd 0 dc {vdd} ac 0 pwl(0 {vstart} {tramp} {vdd})
 vgnd vss 0 dc 0
 vref vref 0 dc {vdd/2} pwl(0 {vstart/2} {tramp} {vdd/2})
 ibs vdd ibias dc 10u pwl(0 {10u*vstart/vdd} {tramp} 10u)
+* the reference source's own output: 10 MOhm and 1 pF (its cascode and the pin)
+rbs vdd ibias 10meg
+cbs ibias vss 1p
 rsrc iin vref 50k
 csrc iin vref 1p
 * next stage: nMOS input mirrors, diode side, sized like the output devices

@@ -108,7 +108,7 @@ xpds srep hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * ainm (replica source) on the inverting side: source high -> vgb low.
 * Mirrors at l=2u for gain (loop gain 30-34 dB) and low systematic offset.
 * Single stage: the dominant pole is vga/vgb with the BD gates (about 2 pF)
-* and xcg (1 pF); phase margin 84-87 deg, crossover 1.7-3.2 MHz.
+* and xcg (4 pF; the first cut's 1 pF gave 84-87 deg, crossover 1.7-3.2 MHz).
 xmt tl vbn vss vss sg13_lv_nmos w=1u l=2u ng=1
 xm1 a1 ainm tl vss sg13_lv_nmos w=4u l=1u ng=2
 xm2 a2 vref tl vss sg13_lv_nmos w=4u l=1u ng=2
@@ -118,8 +118,13 @@ xp3 a3 a1 vdd vdd sg13_lv_pmos w=2u l=2u ng=1
 xp4 vga a2 vdd vdd sg13_lv_pmos w=2u l=2u ng=1
 xn3 a3 a3 vss vss sg13_lv_nmos w=1u l=2u ng=1
 xn4 vga a3 vss vss sg13_lv_nmos w=1u l=2u ng=1
-* vgb decoupling to vss (vgb is referred to vmid, which is filtered to vss)
-xcg vgb vss cap_cmim w=26u l=26u
+* vgb decoupling to vss (vgb is referred to vmid, which is filtered to vss).
+* 4 pF, not 1 pF: at the release of hold the nMOS sinks (vbn) come on at
+* once while the loaded vbp line takes about 1 us to come down from vdd, so
+* the n conveyor's output pulls n down for a moment; with vgb rising fast
+* its bulk-driven sources were already up and n's well sat 396 mV under
+* them (startup, ff_cold). Slewing vgb over about 1.5 us keeps it at 196 mV.
+xcg vgb vss cap_cmim w=52u l=52u
 * hold: vgb to vss.  With the tails off (vbp at vdd) every BD device is on
 * and its source rests on its drain, below its well.  (With vgb at vdd the
 * sources float up on the PU's off-leakage until the source-well diode carries
@@ -147,6 +152,13 @@ xsn2 hb0 tc sn vss sg13_lv_nmos w=0.5u l=0.2u ng=1
 xsn1 sn tc vss vss sg13_lv_nmos w=0.5u l=0.2u ng=1
 xsp3 sp hb0 vss vdd sg13_lv_pmos w=0.5u l=0.2u ng=1
 xsn3 sn hb0 vdd vss sg13_lv_nmos w=0.5u l=0.2u ng=1
+* estimated wire loads of the trigger's nodes (until drawn): without them
+* its regenerative flip had no capacitance to slew and ngspice stopped
+* with 'timestep too small' at the release (startup bench, ss and ff)
+cwhb0 hb0 vss 5f
+cwsp sp vss 2f
+cwsn sn vss 2f
+cwtc tc vss 2f
 * hold = not hb0, holdb = not hold
 xih_p hold hb0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xih_n hold hb0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1

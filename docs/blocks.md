@@ -33,10 +33,15 @@ in each cell file; this page holds only what crosses a block's edge.
 - `cdu`, n conveyor: n is a virtual ground at vmid; the current In that R1
   pushes into n is pulled out of z (i_out(z) = −In), and the conveyor sinks
   I_Q,bp + In (I_Q,bp about 4 µA) from zc.
-- `ota3`: i_out(xp) = +n·gmb·(v(z) − v(vmid)); xp drives X. xm sinks the
-  lowpass current (with whatever quiescent `outmirror` expects) from xm.
-- `outmirror`: holds zc and xm a gate-source drop below vdd, and sources
-  ibp = I_Q,bp + In and ilp = I_Q,lp + I_LP into the next stage's nMOS mirrors.
+- `ota3`: i_out(xp) = +n·gmb·(v(z) − v(vmid)); xp drives X. xm carries the
+  lowpass current at quarter scale, push-pull with no quiescent:
+  i_out(xm) = +n·gmb·(v(z) − v(vmid))/4 = I_LP/4. A full-scale xm would
+  have needed 108 to 120 µA against OTA3's 100 µA budget.
+- `outmirror`: holds zc and xm a gate-source drop below vdd. zc → ibp is
+  1:1, so ibp = I_Q,bp + In (4 µA quiescent) into the next stage's nMOS
+  mirror. At xm it adds a 2 µA sink and mirrors 1:4, so ilp = 8 µA − I_LP:
+  the lowpass output has the quiescent and scale of the architecture, with
+  its sign inverted (the next stage sees it as a current either way).
 
 With these signs the resonator X → R1 → n → z → OTA3 → X is a negative
 feedback loop: v(X) up, In up, z discharged, i_out(xp) down.
@@ -58,4 +63,7 @@ blocks need no hold pin.
 A leaf cell that closes an amplifier loop brings the loop out on a pair of
 pins, which the top level joins on one net and the `stab` bench cuts with a
 probe: `bias` vga (amplifier output) | vgb (replica gate), and srep (replica
-source) | ainm (amplifier input).
+source) | ainm (amplifier input); `cdu` p (output stage) | pb (the p
+conveyor's input well) and n | nb. `cells/coaxtune.spice` holds
+`coaxtune_core`, which brings these pairs out, and `coaxtune`, which joins
+them.
