@@ -1,5 +1,6 @@
 * Fixture: what surrounds Coaxtune in every bench.
-* - Models of the typical corner and the kit's standard cells, for hand runs
+* - Models of the typical corner, the kit's standard cells and the
+*   simulator options of signoff/coaxtune.toml, for hand runs
 *   (make sim); signoff puts its corner's models in place of these lines.
 * - The supply vdd (ripple through its ac), the ripple-free node vref at vdd/2
 *   that the mixer's Norton source returns to, ibias sourced from vdd (so the
@@ -13,6 +14,7 @@
 .lib cornerCAP.lib cap_typ
 .lib cornerDIO.lib dio_tt
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.options method=gear reltol=1e-4
 .param vdd=1.2
 .include ../cells/coaxtune.spice
 
