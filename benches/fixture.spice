@@ -14,7 +14,7 @@
 .lib cornerCAP.lib cap_typ
 .lib cornerDIO.lib dio_tt
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12
 .param vdd=1.2
 .include ../cells/coaxtune.spice
 

@@ -28,6 +28,15 @@ the schematic (ngspice, kit models) unless a note says otherwise.
   (32.3 µs, after the release, Newton going off in the divider's rppd models):
   the startup bench's transient now takes steps of at most 5 ns (was 20 ns).
 
+- **An operating point that fell back to ngspice's transient op left the
+  hold latched.** Symptom: in the first whole `signoff run`, stab at ss_cold
+  failed (the replica loop's |T| was 0.027 at 100 Hz, phase 180°: no loop).
+  Cause: Newton, gmin and source stepping all failed on the DC operating point
+  of the stab deck, and the transient fallback stopped while the hold timer
+  was still charged (tc 0.81 V, hold high, vgb at vss). Fix: `rshunt=1e12`
+  in the simulator options of every bench (1 TΩ from each node to ground,
+  1 pA at 1 V); the operating point then converges directly, with hold low.
+
 ## cdu
 
 - **First-stage gain of 3 to 5.** Cause: the lv nMOS output conductance is
