@@ -312,3 +312,31 @@ def test_post_steps_states_out_of_order_fail(tmp_path):
 def test_main_reports_failure(tmp_path, capsys):
     assert m.main(["measure", "ac", str(tmp_path)]) == 1
     assert m.main(["measure", "nothing", str(tmp_path)]) == 2
+
+
+def write_loop(folder, name, a, ro, rl, freq):
+    # the VCVS loop of test_tian_known_loop with a pole in A: T = A RL/(Ro+RL)
+    s = 2j * math.pi * freq
+    gain = a / ((1 + s / (2 * math.pi * 1e4)) * (1 + s / (2 * math.pi * 1e7)))
+    v_drive, v_load = -gain - ro / rl, np.ones_like(freq)
+    forward, back = 1 / rl * np.ones_like(freq), -(1 + gain) / ro
+    write(folder / f"stab_{name}_v.txt", ["frequency", "vd_re", "vd_im", "vl_re", "vl_im"], freq, v_drive.real, v_drive.imag, v_load.real, v_load.imag)
+    write(folder / f"stab_{name}_i.txt", ["frequency", "ir_re", "ir_im", "if_re", "if_im"], freq, back.real, back.imag, forward.real, forward.imag)
+
+
+def test_post_stab_known(tmp_path):
+    freq = np.logspace(2, 10, 801)
+    write_loop(tmp_path, "p_n1", 1000, 1.0, 1.0, freq)
+    write_loop(tmp_path, "n_n1", 100, 1.0, 1.0, freq)
+    (tmp_path / "stab_loops.txt").write_text("loop\np_n1\nn_n1\n")
+    got = {name: float(value) for name, value in (line.split(" = ") for line in m.post_stab(tmp_path)) if name != "pm_deg"}
+    for name, a in (("p_n1", 500), ("n_n1", 50)):
+        assert got[f"pm_{name}_deg"] == pytest.approx(exact_margin(a, 1e4, 1e7), abs=0.5)
+
+
+@pytest.mark.parametrize("text", ["", "p_n1\n", "loop\nq_n1\n"])
+def test_post_stab_refuses_missing_or_garbled(tmp_path, text):
+    write_loop(tmp_path, "p_n1", 1000, 1.0, 1.0, np.logspace(2, 10, 801))
+    (tmp_path / "stab_loops.txt").write_text(text)
+    with pytest.raises(m.MeasureError):
+        m.post_stab(tmp_path)

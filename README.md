@@ -22,33 +22,35 @@ transconductor, so that f0 rises as √n.
 ## Results
 
 First-cut transistors, schematic (ngspice 45, kit models, estimated wire
-loads). Each figure names the bench that made it; all ran through
-`signoff sim signoff/coaxtune.toml BENCH --corner C` (the same decks that
-`signoff run` judges in CI). Corners are the specification's: tt 1.20 V 27 °C;
-ss_cold 1.08 V −20 °C and ss_hot 1.08 V 85 °C with wcs passives; ff_cold
-1.32 V −20 °C and ff_hot 1.32 V 85 °C with bcs passives.
+loads). Every figure is from one `signoff run signoff/coaxtune.toml` (the
+`make test` of a clean clone), from the bench named beside it. Corners are the
+specification's: tt 1.20 V 27 °C; ss_cold 1.08 V −20 °C and ss_hot 1.08 V
+85 °C with wcs passives; ff_cold 1.32 V −20 °C and ff_hot 1.32 V 85 °C with bcs
+passives.
 
 | row | limit | tt | worst of the four extreme corners | bench |
 |---|---|---|---|---|
-| f0 at n = 1 | 0.8 to 1.5 MHz | 1.102 MHz | 0.896 (ss_hot) to 1.364 MHz (ff_cold) | ac |
-| f0(4)/f0(1) | 1.7 to 2.2 | 1.983 | 1.971 (ff_hot) | ac |
-| f0(4)/f0(1), 30 mismatch samples at tt | 1.7 to 2.2 | 1.910 to 2.034 | | ac |
-| f0(n)/(√n f0(1)), n = 2, 3, 4 | 0.85 to 1.10 | 0.991 to 0.997 | 0.986 (ff_hot) | ac |
-| gain at each state's f0, stepping n 1 → 4 | ±1 dB at tt, ±3 dB | −0.30 to −0.44 dB | −0.68 dB (ss_hot) | steps |
-| selectivity, f0 over 3·f0 | ≥ 8 dB | 10.4 dB (n = 1) to 15.6 dB | 10.1 dB (ff_hot, n = 1) | steps |
-| supply ripple out, 10 mV at f0 | ≤ 5% (stretch 1%) | 0.53 to 1.13% | 1.18% (ss_cold) | ac |
-| THD at f0, 2 µA peak | ≤ −40 dB | −53.2 dB | −41.5 dB (ff_hot) | thd |
-| well forward bias, 2 µA peak | ≤ 400 mV | 183 mV | 184 mV | thd |
+| f0 at n = 1 | 0.8 to 1.5 MHz | 1.104 MHz | 0.897 (ss_hot) to 1.367 MHz (ff_cold) | ac |
+| f0(4)/f0(1) | 1.7 to 2.2 | 1.982 | 1.971 (ff_hot) | ac |
+| f0(4)/f0(1), 30 fixed-seed mismatch samples at tt | 1.7 to 2.2 | 1.910 to 2.033 | | ac |
+| f0(n)/(√n f0(1)), n = 2, 3, 4 | 0.85 to 1.10 | 0.991 to 0.996 | 0.985 (ff_hot) | ac |
+| gain at each state's f0, stepping n 1 → 4 | ±1 dB at tt, ±3 dB | −0.29 to −0.43 dB | −0.67 dB (ss_hot) | steps |
+| selectivity, f0 over 3·f0 | ≥ 8 dB | 10.5 dB (n = 1) to 15.6 dB | 10.1 dB (ff_hot, n = 1) | steps |
+| supply ripple out, 10 mV at f0 | ≤ 5% (stretch 1%) | 0.54 to 1.13% | 1.18% (ss_cold) | ac |
+| THD at f0, 2 µA peak | ≤ −40 dB | −53.9 dB | −41.3 dB (ff_hot) | thd |
+| well forward bias, 2 µA peak | ≤ 400 mV | 182 mV | 183 mV | thd |
 | well forward bias, supply ramp | ≤ 400 mV | 110 mV | 279 mV (ss_cold) | startup |
-| settling after the ramp | ≤ 100 µs | 26.0 µs | 26.9 µs (ss_hot) | startup |
+| settling after the ramp | ≤ 100 µs | 26.0 µs | 27.1 µs (ss_hot) | startup |
 | phase margin of each OTA loop | ≥ 50° | 61.2° | 56.4° (ff_hot, n conveyor) | stab |
-| supply current, n = 4 | ≤ 250 µA at tt | 178.5 µA | | supply |
-| input-referred noise at f0 (estimate from .noise) | ≤ 20 pA/√Hz (stretch) | 9.5 to 14.6 | 15.4 (ss_hot) | noise |
+| supply current, n = 4 | ≤ 250 µA at tt | 179.6 µA | | supply |
+| input-referred noise at f0 (estimate from .noise) | ≤ 20 pA/√Hz (stretch) | 9.6 to 14.6 | 15.4 (ss_hot) | noise |
 
 Not built yet, and listed in `signoff/pending`: the model and its agreement
 row, the band-select RTL with its bench and OpenROAD flow, OTA3's layout, the
 planted faults, the crossings runs and the datasheet. The 1% supply-ripple
-stretch is missed at n = 4 (1.13% at tt).
+stretch is missed at n = 3 and 4 (1.13% at tt, 1.18% at ss_cold). THD at
+ff_hot meets its row with only 1.3 dB to spare; the n conveyor's class-A
+output is the larger part of it.
 
 ![Bandpass responses at tt](docs/plots/bandpass.png)
 
@@ -68,7 +70,8 @@ corner and holds each figure to the locked limits. Only its last line
 stands in `signoff/pending`. `.ci/run` installs what the tests use and runs
 `make test`.
 
-`make test` took TIME_TBD on a clean clone on CORES_TBD cores.
+`make test` took 389 s (6.5 minutes) on a clean clone on 8 cores; `.ci/run`
+whole, with its installs, 6.6 minutes.
 
 ## Layout of the repository
 
