@@ -46,6 +46,7 @@ save v(vdd) v(hbp) i(vmbp)
 op
 let vtop = v(vdd)
 set vhi = $&vtop
+* (the times below restate tstate = 20u and ton = 3u of the .param line)
 * per state: static selects, AC for f0, then the state's tone window: tones
 * on for 16 us of whole cycles of f0, DFT over 8 us of whole cycles starting
 * 9 us into the state (6 us after the tones start)

@@ -8,8 +8,8 @@
 * Each complement comes from the first gate and each true output from an
 * inverter after it, so en_k and en_kb are one gate delay apart and a unit's
 * transmission gate is never driven half on for long. Static CMOS: no static
-* current once the pins settle. The transmission gates load each output with
-* about 5 fF: the 1x cells drive that in well under a nanosecond.
+* current once the pins settle. Each output drives one unit's transmission
+* gate (about 20 fF of gate); the pins are static, so 1x cells suffice.
 .subckt band_select vdd vss nsel1 nsel0 en1 en2 en3 en1b en2b en3b
 * sg13g2_nor2_1 Y A B VDD VSS: en1b = !(nsel1 | nsel0)
 xg1b en1b nsel1 nsel0 vdd vss sg13g2_nor2_1
