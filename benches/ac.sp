@@ -16,23 +16,7 @@ op
 let vtop = v(vdd)
 set vhi = $&vtop
 foreach n 1 2 3 4
-  * n = 1 + 2 nsel1 + nsel0
-  if $n = 1
-    alter vs1 dc = 0
-    alter vs0 dc = 0
-  end
-  if $n = 2
-    alter vs1 dc = 0
-    alter vs0 dc = $vhi
-  end
-  if $n = 3
-    alter vs1 dc = $vhi
-    alter vs0 dc = 0
-  end
-  if $n = 4
-    alter vs1 dc = $vhi
-    alter vs0 dc = $vhi
-  end
+  .include state.ctl
   alter @isrc[acmag] = 1
   alter @vsup[acmag] = 0
   ac dec 200 200k 10meg

@@ -13,22 +13,7 @@ op
 let vtop = v(vdd)
 set vhi = $&vtop
 foreach n 1 2 3 4
-  if $n = 1
-    alter vs1 dc = 0
-    alter vs0 dc = 0
-  end
-  if $n = 2
-    alter vs1 dc = 0
-    alter vs0 dc = $vhi
-  end
-  if $n = 3
-    alter vs1 dc = $vhi
-    alter vs0 dc = 0
-  end
-  if $n = 4
-    alter vs1 dc = $vhi
-    alter vs0 dc = $vhi
-  end
+  .include state.ctl
   ac dec 200 300k 8meg
   meas ac fpk max_at vm(hbp)
   let fhi = fpk * 1.001

@@ -30,14 +30,7 @@ let vtop = v(vdd)
 set vhi = $&vtop
 echo "loop" > stab_loops.txt
 foreach n 1 4
-  if $n = 1
-    alter vs1 dc = 0
-    alter vs0 dc = 0
-  end
-  if $n = 4
-    alter vs1 dc = $vhi
-    alter vs0 dc = $vhi
-  end
+  .include state.ctl
   foreach k 1 2 3
     if $k = 1
       set loop = p

@@ -45,22 +45,7 @@ set vhi = $&vtop
 * 9 us into the state (6 us after the tone starts)
 echo "n f0 start cycles amp" > thd_windows.txt
 foreach n 1 2 3 4
-  if $n = 1
-    alter vs1 dc = 0
-    alter vs0 dc = 0
-  end
-  if $n = 2
-    alter vs1 dc = 0
-    alter vs0 dc = $vhi
-  end
-  if $n = 3
-    alter vs1 dc = $vhi
-    alter vs0 dc = 0
-  end
-  if $n = 4
-    alter vs1 dc = $vhi
-    alter vs0 dc = $vhi
-  end
+  .include state.ctl
   ac dec 200 300k 8meg
   meas ac fpk max_at vm(hbp)
   let nk = floor(16u * fpk)

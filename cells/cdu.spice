@@ -89,7 +89,8 @@ xpsc1  x    vbpc ps1  vdd  sg13_lv_pmos w=8u   l=0.5u ng=4
 xpcc   p    peb  cap_cmim w=10.3u l=10.3u
 * estimated loads, not in the MOS model (go when drawn): n-well of each BD
 * device to substrate (about 30 um^2 and 25 um of edge), wires
-cpwa   p    vss  20f
+* the input device's well is the bulk pin pb (p at the top level)
+cpwa   pb   vss  20f
 cpwb   vmid vss  20f
 cpwi   p    vss  10f
 cpwg   pg   vss  5f
@@ -134,7 +135,8 @@ xnsc1  z    vbpc ns1  vdd  sg13_lv_pmos w=4u   l=0.5u ng=2
 * over the corners (4 deg less with 50 fF more wire on n)
 xncc   n    neb  cap_cmim w=8.95u l=8.95u
 * estimated loads (go when drawn): BD wells, wires
-cnwa   n    vss  25f
+* the input device's well is the bulk pin nb (n at the top level)
+cnwa   nb   vss  25f
 cnwb   vmid vss  25f
 cnwi   n    vss  10f
 cnwg   ng   vss  5f

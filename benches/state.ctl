@@ -1,0 +1,19 @@
+* state.ctl: control lines that set the select pins' static levels for state
+* $n (n = 1 + 2 nsel1 + nsel0), from the shell variable vhi (the supply's
+* level). Included inside the per-state loops of ac, noise, steps and thd.
+  if $n = 1
+    alter vs1 dc = 0
+    alter vs0 dc = 0
+  end
+  if $n = 2
+    alter vs1 dc = 0
+    alter vs0 dc = $vhi
+  end
+  if $n = 3
+    alter vs1 dc = $vhi
+    alter vs0 dc = 0
+  end
+  if $n = 4
+    alter vs1 dc = $vhi
+    alter vs0 dc = $vhi
+  end
