@@ -70,8 +70,8 @@ corner and holds each figure to the locked limits. Only its last line
 stands in `signoff/pending`. `.ci/run` installs what the tests use and runs
 `make test`.
 
-`make test` took 389 s (6.5 minutes) on a clean clone on 8 cores; `.ci/run`
-whole, with its installs, 6.6 minutes.
+`make test` took 389 to 456 s (6.5 to 7.6 minutes) over four clean-clone
+runs of `.ci/run` on 8 cores.
 
 ## Layout of the repository
 
