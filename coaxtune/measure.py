@@ -39,6 +39,9 @@ def load_table(path):
     names = lines[0].split()
     if any(_is_number(name) for name in names):
         raise MeasureError(f"{path}: the first line is not a header of names")
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise MeasureError(f"{path}: the header names {', '.join(repeated)} more than once")
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         words = line.split()
@@ -123,8 +126,17 @@ def tuning(f0s):
 
 
 def magnitude_at(freq, mag, f):
-    """Magnitude at f, interpolated in log frequency; f must lie in the sweep."""
+    """Magnitude at f, interpolated in log frequency; f must lie in the sweep,
+    the frequencies must rise and every magnitude must be positive."""
     freq, mag = np.asarray(freq, float), np.asarray(mag, float)
+    if freq.size < 2 or freq.size != mag.size:
+        raise MeasureError("a magnitude needs at least two points of frequency and magnitude")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(mag))) or np.any(freq <= 0):
+        raise MeasureError("frequencies and magnitudes must be finite, frequencies positive")
+    if np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequencies must rise")
+    if np.any(mag <= 0):
+        raise MeasureError("a magnitude of zero or below: the response is not a simulation's")
     if not freq[0] <= f <= freq[-1]:
         raise MeasureError(f"{f:.4g} Hz lies outside the sweep {freq[0]:.4g} to {freq[-1]:.4g} Hz")
     return float(np.interp(math.log(f), np.log(freq), mag))
@@ -206,6 +218,8 @@ def phase_margin(freq, loop_gain):
     phase -= 360 * round(phase[0] / 360)
     if abs(phase[0]) > 90:
         raise MeasureError(f"T has phase {phase[0]:.0f} deg at the lowest frequency: the loop feeds back positively there")
+    if magnitude[-1] > 1:
+        raise MeasureError(f"|T| = {magnitude[-1]:.3g} at the sweep's top: the loop may cross again above it")
     margins = []
     for k in np.nonzero((magnitude[:-1] > 1) & (magnitude[1:] <= 1))[0]:
         x0, x1 = math.log(magnitude[k]), math.log(magnitude[k + 1])
@@ -213,6 +227,9 @@ def phase_margin(freq, loop_gain):
         margins.append(180 + phase[k] + share * (phase[k + 1] - phase[k]))
     if not margins:
         raise MeasureError("|T| never falls through 1 inside the sweep")
+    outside = [value for value in margins if not -180 < value <= 180]
+    if outside:
+        raise MeasureError(f"a phase margin of {outside[0]:.1f} deg lies outside (-180, 180]: the probe's data are not a loop's")
     return min(margins)
 
 
@@ -236,12 +253,12 @@ def post_ac(folder):
     f0s, lines = [], []
     for n in STATES:
         table = load_table(Path(folder) / f"ac_n{n}.txt")
-        freq, bp = table["frequency"], column(table, "bp")
+        freq, bp = column(table, "frequency"), column(table, "bp")
         f0 = peak_frequency(freq, bp)
         f0s.append(f0)
         signal = magnitude_at(freq, bp, f0) * 2e-6
         ripple_table = load_table(Path(folder) / f"psr_n{n}.txt")
-        ripple = magnitude_at(ripple_table["frequency"], column(ripple_table, "bp"), f0)
+        ripple = magnitude_at(column(ripple_table, "frequency"), column(ripple_table, "bp"), f0)
         lines += [f"f0_n{n}_hz = {f0:.6e}", f"psr_n{n}_pct = {100 * ripple / signal:.4f}", f"psr_pct = {100 * ripple / signal:.4f}"]
     ratio, law = tuning(f0s)
     lines += [f"f0_n1_mhz = {f0s[0] / 1e6:.6f}", f"f0_ratio = {ratio:.5f}"]
@@ -255,8 +272,12 @@ def _windows(folder, name):
     start (s), cycles (whole cycles of f0) and amp (the input tone's peak, A)."""
     table = load_table(Path(folder) / f"{name}_windows.txt")
     rows = list(zip(*(column(table, key) for key in ("n", "f0", "start", "cycles", "amp"))))
+    if any(row[0] != round(row[0]) or row[3] != round(row[3]) for row in rows):
+        raise MeasureError(f"{name}_windows.txt holds a state or a cycle count that is not a whole number")
     if [int(row[0]) for row in rows] != list(STATES):
         raise MeasureError(f"{name}_windows.txt must list the states 1 to 4 in order")
+    if any(row[1] <= 0 or row[3] < 1 or row[4] <= 0 for row in rows):
+        raise MeasureError(f"{name}_windows.txt holds a frequency, cycle count or amplitude that is not positive")
     return rows
 
 
@@ -286,9 +307,14 @@ def post_thd(folder):
     return lines
 
 
-def post_stab(folder):
+# Every local loop of the stab bench, at n = 1 and n = 4: the p conveyor, the
+# n conveyor and the bias replica's gate drive.
+STAB_LOOPS = tuple(f"{loop}_n{n}" for n in (1, 4) for loop in ("p", "n", "vgb"))
+
+
+def post_stab(folder, expected=STAB_LOOPS):
     """stab: for each loop listed in stab_loops.txt (a header 'loop', then one
-    name a line), the two
+    name a line; each expected loop exactly once), the two
     injections in stab_LOOP_v.txt and stab_LOOP_i.txt with columns
     vd_re vd_im vl_re vl_im (voltage run: the probe's two sides) and
     ir_re ir_im if_re if_im (current run: return and forward currents)."""
@@ -301,12 +327,17 @@ def post_stab(folder):
     names = lines[1:]
     if not names:
         raise MeasureError("stab_loops.txt names no loop")
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    missing = [name for name in expected if name not in names]
+    unknown = [name for name in names if name not in expected]
+    if repeated or missing or unknown:
+        raise MeasureError(f"stab_loops.txt: repeated {repeated}, missing {missing}, unknown {unknown}")
     lines = []
     for name in names:
         v = load_table(Path(folder) / f"stab_{name}_v.txt")
         i = load_table(Path(folder) / f"stab_{name}_i.txt")
-        freq = v["frequency"]
-        if freq.size != i["frequency"].size or np.any(freq != i["frequency"]):
+        freq = column(v, "frequency")
+        if freq.size != column(i, "frequency").size or np.any(freq != column(i, "frequency")):
             raise MeasureError(f"loop {name}: the two runs have other frequencies")
         cplx = lambda table, key: column(table, key + "_re") + 1j * column(table, key + "_im")
         loop = tian_loop_gain(cplx(v, "vd"), cplx(v, "vl"), cplx(i, "ir"), cplx(i, "if"))

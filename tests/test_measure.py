@@ -324,14 +324,23 @@ def write_loop(folder, name, a, ro, rl, freq):
     write(folder / f"stab_{name}_i.txt", ["frequency", "ir_re", "ir_im", "if_re", "if_im"], freq, back.real, back.imag, forward.real, forward.imag)
 
 
-def test_post_stab_known(tmp_path):
+LOOP_GAINS = {"p_n1": 1000, "n_n1": 100, "vgb_n1": 300, "p_n4": 200, "n_n4": 2000, "vgb_n4": 30}
+
+
+def write_all_loops(folder, names):
     freq = np.logspace(2, 10, 801)
-    write_loop(tmp_path, "p_n1", 1000, 1.0, 1.0, freq)
-    write_loop(tmp_path, "n_n1", 100, 1.0, 1.0, freq)
-    (tmp_path / "stab_loops.txt").write_text("loop\np_n1\nn_n1\n")
-    got = {name: float(value) for name, value in (line.split(" = ") for line in m.post_stab(tmp_path)) if name != "pm_deg"}
-    for name, a in (("p_n1", 500), ("n_n1", 50)):
-        assert got[f"pm_{name}_deg"] == pytest.approx(exact_margin(a, 1e4, 1e7), abs=0.5)
+    for name in set(names):
+        write_loop(folder, name, LOOP_GAINS[name], 1.0, 1.0, freq)
+    (folder / "stab_loops.txt").write_text("loop\n" + "".join(name + "\n" for name in names))
+
+
+def test_post_stab_known(tmp_path):
+    write_all_loops(tmp_path, m.STAB_LOOPS)
+    lines = [line.split(" = ") for line in m.post_stab(tmp_path)]
+    got = {name: float(value) for name, value in lines if name != "pm_deg"}
+    for name, a in LOOP_GAINS.items():
+        assert got[f"pm_{name}_deg"] == pytest.approx(exact_margin(a / 2, 1e4, 1e7), abs=0.5)
+    assert sum(name == "pm_deg" for name, _ in lines) == 6
 
 
 @pytest.mark.parametrize("text", ["", "p_n1\n", "loop\nq_n1\n"])
@@ -340,3 +349,72 @@ def test_post_stab_refuses_missing_or_garbled(tmp_path, text):
     (tmp_path / "stab_loops.txt").write_text(text)
     with pytest.raises(m.MeasureError):
         m.post_stab(tmp_path)
+
+
+@pytest.mark.parametrize("names", [
+    m.STAB_LOOPS[:1],                                  # one loop of six
+    m.STAB_LOOPS[:-1],                                 # one missing
+    m.STAB_LOOPS + m.STAB_LOOPS[2:3],                  # one repeated
+])
+def test_post_stab_refuses_missing_or_repeated_loop(tmp_path, names):
+    write_all_loops(tmp_path, names)
+    with pytest.raises(m.MeasureError):
+        m.post_stab(tmp_path)
+
+
+# ---- broken input the design review listed (R15) ----------------------------------------
+
+def test_table_refuses_duplicate_name(tmp_path):
+    path = tmp_path / "t.txt"
+    path.write_text("frequency bp bp\n1e6 1 2\n2e6 1 2\n")
+    with pytest.raises(m.MeasureError):
+        m.load_table(path)
+
+
+@pytest.mark.parametrize("freq,mag", [
+    ([1e6, 3e6, 2e6], [1, 1, 1]),                      # falling frequency
+    ([1e6, 2e6, 3e6], [1, 0, 1]),                      # zero magnitude
+    ([1e6, 2e6, 3e6], [-1, -1, -1]),                   # negative magnitude
+])
+def test_magnitude_at_refuses_broken(freq, mag):
+    with pytest.raises(m.MeasureError):
+        m.magnitude_at(freq, mag, 1.5e6)
+
+
+def test_magnitude_at_known():
+    assert m.magnitude_at([1e6, 4e6], [1.0, 3.0], 2e6) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("ripple", [0.0, -0.02 * 2e-6])
+def test_post_ac_refuses_zero_or_negative_ripple(tmp_path, ripple):
+    freq = np.logspace(5.5, 7, 301)
+    for n in (1, 2, 3, 4):
+        write(tmp_path / f"ac_n{n}.txt", ["frequency", "bp"], freq, bandpass(freq, 1.1e6 * n ** 0.5, 1.2))
+        write(tmp_path / f"psr_n{n}.txt", ["frequency", "bp"], freq, np.full_like(freq, ripple))
+    with pytest.raises(m.MeasureError):
+        m.post_ac(tmp_path)
+
+
+def test_phase_margin_refuses_conjugated_probe():
+    # conjugated data put the phase above zero: a margin above 180 deg
+    freq = np.logspace(2, 10, 801)
+    with pytest.raises(m.MeasureError):
+        m.phase_margin(freq, np.conj(two_pole(freq, 1000, 1e4, 1e8)))
+
+
+def test_phase_margin_refuses_gain_above_one_at_top():
+    freq = np.logspace(4, 9, 501)
+    magnitude = np.where(freq < 1e6, 10.0, np.where(freq < 1e7, 0.5, 2.0))
+    with pytest.raises(m.MeasureError):
+        m.phase_margin(freq, magnitude * np.exp(-1j * np.radians(90.0)))
+
+
+@pytest.mark.parametrize("field,value", [("n", 1.5), ("cycles", 17.5)])
+def test_windows_refuse_fractional_state_or_cycles(tmp_path, field, value):
+    rows = [[n, 1.1e6 * n ** 0.5, (n - 1) * 20e-6 + 9e-6, 17, 2e-6] for n in (1, 2, 3, 4)]
+    rows[1][["n", "f0", "start", "cycles", "amp"].index(field)] = value
+    t = np.linspace(0, 80e-6, 80001)
+    write(tmp_path / "thd_tran.txt", ["time", "bp"], t, np.sin(2 * math.pi * 1.1e6 * t) + 0.01 * np.sin(4 * math.pi * 1.1e6 * t))
+    write(tmp_path / "thd_windows.txt", ["n", "f0", "start", "cycles", "amp"], *zip(*rows))
+    with pytest.raises(m.MeasureError):
+        m.post_thd(tmp_path)
