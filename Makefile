@@ -1,18 +1,22 @@
-# Coaxtune: band-select current-mode bandpass filter IP on IHP SG13G2.
-#   make sim      the whole filter at tt: f0, Q, gain at f0 and selectivity per
-#                 state, and docs/plots/bandpass.png (schematic, ngspice)
-#   make test     the measurement code's tests, then signoff run on every
-#                 configuration in signoff/ (the check CI runs)
-#   make blocks   the block runs at tt (bias levels, cdu Zin, ota3 gm per state)
-PYTHON ?= python3
+#-------------------------------------------------------------------------------
+# Makefile  Coaxtune builds, tests and sign-off
+#-------------------------------------------------------------------------------
+PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PDK ?= ihp-sg13g2
 export SPICE_USERINIT_DIR := $(CURDIR)/spice
-BUILD := build/hand
+BUILD   := build/hand
 
-.PHONY: test pytest signoff sim blocks clean
+.PHONY: setup test pytest signoff sim blocks crossings clean
 
-test: pytest signoff
+#---- set-up --------------------------------------------------------------------
+# Python packages from one list, so a fresh machine needs nothing else.
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+#---- tests and sign-off --------------------------------------------------------
+test: setup
+	$(MAKE) pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -20,7 +24,8 @@ pytest:
 signoff:
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
 
-sim:
+#---- hand runs at tt --------------------------------------------------------------
+sim: setup
 	$(PYTHON) -m coaxtune.sim $(BUILD)/sim
 
 blocks:
@@ -28,6 +33,13 @@ blocks:
 	  echo "== $$deck"; ngspice -b $$deck > $(BUILD)/blocks/$$(basename $$deck .sp).log 2>&1 || \
 	  { tail -20 $(BUILD)/blocks/$$(basename $$deck .sp).log; exit 1; }; \
 	  grep -E '^[a-z_0-9]+ += ' $(BUILD)/blocks/$$(basename $$deck .sp).log; done
+
+#---- crossings, outside CI ----------------------------------------------------------
+CROSSINGS := x_ss_cold_bcs,x_ff_hot_lo_bcs,x_ff_hot_lo_typ,x_ff_hot_wcs,x_ff_cold_wcs,x_ss_hot_hi_wcs
+crossings: setup
+	signoff sim crossings/crossings.toml bias_op cdu_zin ota3_gm ac thd stab \
+	  --corner $(CROSSINGS) --samples 0 -j $(shell nproc) --out build/crossings
+	$(PYTHON) -m crossings.collect build/crossings/spec | tee build/crossings/table.md
 
 clean:
 	rm -rf build

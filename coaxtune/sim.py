@@ -3,8 +3,8 @@
 Runs the benches ac and steps by hand with ngspice (typical models, 1.2 V,
 27 C) in a build folder, and prints per state f0, Q and the gain at f0 from
 the AC response, the AC selectivity |H(f0)/H(3 f0)|, and the transient gain
-and selectivity of the steps bench. Writes docs/plots/bandpass.png, the four
-bandpass responses, when matplotlib is there.
+and selectivity of the steps bench. Writes doc/plots/bandpass.png, the four
+bandpass responses.
 
     python3 -m coaxtune.sim BUILD_FOLDER
 """
@@ -52,18 +52,14 @@ def main(argv):
         print(f"{n:>2} {f0:8.4f} {q:6.3f} {gain:16.3f} {sel:12.2f} {float(steps[f'gain_n{n}_db']):16.3f} {float(steps[f'sel_n{n}_db']):15.2f}")
     ratio, law = measure.tuning([row[1] for row in rows])
     print(f"f0(4)/f0(1) = {ratio:.4f}; f0(n)/(sqrt(n) f0(1)) for n = 2, 3, 4: " + ", ".join(f"{value:.4f}" for value in law))
-    plot(curves, ROOT / "docs" / "plots" / "bandpass.png")
+    plot(curves, ROOT / "doc" / "plots" / "bandpass.png")
     return 0
 
 
 def plot(curves, path):
-    try:
-        import matplotlib
-        matplotlib.use("Agg")
-        import matplotlib.pyplot as plt
-    except ImportError:
-        print("matplotlib is not installed: no plot written")
-        return
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
     path.parent.mkdir(parents=True, exist_ok=True)
     fig, ax = plt.subplots(figsize=(6, 3.6), dpi=110)
     for n, freq, bp in curves:

@@ -52,13 +52,13 @@ stretch is missed at n = 3 and 4 (1.13% at tt, 1.18% at ss_cold). THD at
 ff_hot meets its row with only 1.3 dB to spare; the n conveyor's class-A
 output is the larger part of it.
 
-![Bandpass responses at tt](docs/plots/bandpass.png)
+![Bandpass responses at tt](doc/plots/bandpass.png)
 
 The plot is from `make sim` (schematic, tt, benches ac and steps run by hand).
 
 ## Use
 
-    make sim     # the whole filter at tt: f0, Q, gain at f0 and selectivity per state, docs/plots/bandpass.png
+    make sim     # the whole filter at tt: f0, Q, gain at f0 and selectivity per state, doc/plots/bandpass.png
     make test    # the measurement code's tests, then signoff run on every configuration in signoff/
 
 `make blocks` runs the block decks at tt (bias levels, the conveyors' Zin and
@@ -80,7 +80,7 @@ runs of `.ci/run` on 8 cores.
 fixture they share, and `blocks/` for the block runs; `coaxtune/` the
 measurement code (`measure.py`) and `make sim`; `signoff/` the locked limits
 (copied unchanged), the configuration and the pending list; `tests/` the
-measurement code's tests and their cases; `docs/` the block interfaces, the
+measurement code's tests and their cases; `doc/` the block interfaces, the
 design notes and the review table.
 
 ## References
