@@ -4,13 +4,16 @@
 #   make test     the measurement code's tests, then signoff run on every
 #                 configuration in signoff/ (the check CI runs)
 #   make blocks   the block runs at tt (bias levels, cdu Zin, ota3 gm per state)
+#   make gds      OTA3's layout, build/gds/ota3.gds (klayout.db, kit PCells)
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PDK ?= ihp-sg13g2
 export SPICE_USERINIT_DIR := $(CURDIR)/spice
 BUILD := build/hand
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
 
-.PHONY: test pytest signoff sim blocks clean
+.PHONY: test pytest signoff sim blocks gds clean
 
 test: pytest signoff
 
@@ -28,6 +31,10 @@ blocks:
 	  echo "== $$deck"; ngspice -b $$deck > $(BUILD)/blocks/$$(basename $$deck .sp).log 2>&1 || \
 	  { tail -20 $(BUILD)/blocks/$$(basename $$deck .sp).log; exit 1; }; \
 	  grep -E '^[a-z_0-9]+ += ' $(BUILD)/blocks/$$(basename $$deck .sp).log; done
+
+gds:
+	mkdir -p build/gds
+	klayout -zz -rd out=build/gds/ota3.gds -r layout/ota3.py
 
 clean:
 	rm -rf build
