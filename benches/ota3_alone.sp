@@ -1,0 +1,67 @@
+*-------------------------------------------------------------------------------
+* ota3_alone.sp  the drawn OTA3 alone: gm per state, gm ratio
+*-------------------------------------------------------------------------------
+* The real bias cell feeds the bias lines; xm drives the real outmirror as at
+* the top level.  z is vmid plus 1 V AC; xp goes through an ammeter into an
+* ideal copy of vmid.  The band select is static (rail levels, set by alter).
+.param vdd=1.2
+.include ../cells/bias.spice
+.include ../cells/outmirror.spice
+
+*---- supply and bias ----------------------------------------------------------
+vdd   vdd    0      {vdd}
+ib    vdd    ibias  10u
+xb    vdd 0 ibias vmid vgb vbp vbpc vbn vbnc xq vmi z vgb srep srep bias
+
+*---- band select, n=1 until altered -------------------------------------------
+ve1   en1    0      0
+ve2   en2    0      0
+ve3   en3    0      0
+ve1b  en1b   0      {vdd}
+ve2b  en2b   0      {vdd}
+ve3b  en3b   0      {vdd}
+
+*---- input and output ---------------------------------------------------------
+evm   vmi    0      vmid  0  1
+ez    z0     0      vmid  0  1
+vzac  z      z0     dc 0  ac 1
+xo    vdd 0 vmid vgb vbp vbpc vbn vbnc z xp xm en1 en2 en3 en1b en2b en3b ota3
+vxp   xp     xq     dc 0  ac 0
+rsh   xq     vmi    1m
+
+*---- outmirror on xm ----------------------------------------------------------
+izc   zc     0      4u
+xm1   vdd 0 vbp vbpc vbn vbnc zc xm ibp ilp outmirror
+xlb   ibp ibp 0 0 sg13_lv_nmos w=2u l=1u ng=1
+xll   ilp ilp 0 0 sg13_lv_nmos w=2u l=1u ng=1
+
+*---- gm at each state's f0 (1.1 MHz * sqrt(n)) --------------------------------
+.control
+op
+set vddv = $&v(vdd)
+ac lin 1 1.1meg 1.1meg
+let gm_n1_us = 1e6*mag(i(vxp))
+print gm_n1_us
+set g1 = $&gm_n1_us
+alter ve1 dc=$vddv
+alter ve1b dc=0
+op
+ac lin 1 1.5556meg 1.5556meg
+let gm_n2_us = 1e6*mag(i(vxp))
+print gm_n2_us
+alter ve2 dc=$vddv
+alter ve2b dc=0
+op
+ac lin 1 1.9053meg 1.9053meg
+let gm_n3_us = 1e6*mag(i(vxp))
+print gm_n3_us
+alter ve3 dc=$vddv
+alter ve3b dc=0
+op
+ac lin 1 2.2meg 2.2meg
+let gm_n4_us = 1e6*mag(i(vxp))
+print gm_n4_us
+let gm_ratio = gm_n4_us/(4*$g1)
+print gm_ratio
+.endc
+.end
