@@ -5,6 +5,8 @@
 #                 configuration in signoff/ (the check CI runs)
 #   make blocks   the block runs at tt (bias levels, cdu Zin, ota3 gm per state)
 #   make gds      OTA3's layout, build/gds/ota3.gds (klayout.db, kit PCells)
+#   make rules    the own LU.b and wide-spacing checks on build/gds/ota3.gds
+#   make plot     docs/plots/ota3_layout.png from build/gds/ota3.gds
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PDK ?= ihp-sg13g2
@@ -13,7 +15,7 @@ BUILD := build/hand
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: test pytest signoff sim blocks gds clean
+.PHONY: test pytest signoff sim blocks gds rules plot clean
 
 test: pytest signoff
 
@@ -35,6 +37,12 @@ blocks:
 gds:
 	mkdir -p build/gds
 	klayout -zz -rd out=build/gds/ota3.gds -r layout/ota3.py
+
+rules: gds
+	$(PYTHON) layout/rules.py build/gds/ota3.gds
+
+plot: gds
+	klayout -zz -rd gds=build/gds/ota3.gds -rd png=docs/plots/ota3_layout.png -r layout/plot.py
 
 clean:
 	rm -rf build
