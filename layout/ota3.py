@@ -1,16 +1,11 @@
 #-------------------------------------------------------------------------------
-# ota3.py  OTA3 layout: four units in common centroid
+# ota3.py  OTA3 layout, four units in common centroid
 #-------------------------------------------------------------------------------
-# Run: klayout -zz -rd out=build/gds/ota3.gds -r layout/ota3.py
-# Devices are the kit's PCells (SG13_dev).  Each row holds one kind of device;
-# each column is half of one unit, A B C D | centre | D C B A.  Wiring: every
-# pin drops on Metal2 into the channel below its row, onto a Metal3 track;
-# Metal4 risers join a net's tracks in different channels.
 import pya
 
 #---- sizes (um) ---------------------------------------------------------------
-# Half of each device of an even slice count; the schematic's devices are the
-# two halves in parallel (LVS merges them).  (w, l, ng) per half.
+# (w, l, ng) of one half: the schematic's device is two halves in parallel,
+# which LVS merges, so a width here is half the schematic's.
 MT     = (6.0,  2.0, 3)
 MTC    = (6.0,  0.5, 3)
 MZ     = (12.0, 0.5, 2)
@@ -22,7 +17,8 @@ N1     = (1.0,  1.0, 2)
 N1C    = (2.0,  0.5, 2)
 PO     = (1.0,  0.3, 2)
 POC    = (4.0,  0.5, 2)
-# whole devices at the centre: one slice each (R24), and the seventh tail slice
+# Single slices stay whole, at the centre (R24: a split slice carries ~10%
+# more), as does each tail's seventh slice.
 MT_C   = (2.0,  2.0, 1)
 MTC_C  = (2.0,  0.5, 1)
 N2     = (0.5,  1.0, 1)
@@ -44,10 +40,10 @@ L = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0),
      "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
      "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
      "tv1": (125, 0), "tm1": (126, 0), "nwell": (31, 0), "m3pin": (30, 2)}
-DEV_GAP   = 1.4
-COL_GAP   = 3.0
-TRACK     = 0.6
-M3W       = 0.24
+DEV_GAP   = 0.9
+COL_GAP   = 2.6
+TRACK     = 0.45
+M3W       = 0.2
 RISER     = 0.6
 GATE_DX   = 0.72
 UNITS     = ["u1", "u2", "u3", "u4"]
@@ -166,6 +162,7 @@ def stack(x, y, top_via, net):
 
 
 #---- floorplan ----------------------------------------------------------------
+# Columns A B C D | centre | D C B A, one half unit each; rows bottom to top.
 def half(u, mirrored):
     """Rows of one half unit, bottom to top: (well, items)."""
     n = lambda s: "%s.%s" % (u, s)
@@ -255,7 +252,9 @@ WIDTH = x - COL_GAP
 row_h = [max([i.height for col, _ in columns for i in col[r][1]] + [0.5])
          for r in range(NROWS)]
 
-#---- placement: pins per row ----------------------------------------------------
+#---- placement and tracks ------------------------------------------------------
+# Each pin drops on Metal2 to a Metal3 track in the channel below its row;
+# Metal4 risers join a net's tracks in different channels.
 def place_row(r, y):
     pins, wells = [], []
     for c, (col, mirrored) in enumerate(columns):
@@ -288,7 +287,7 @@ def channel_tracks(pins, risers):
     for net, xr in risers.items():
         if net in spans:
             spans[net].append(xr)
-    segs = sorted((min(v) - 0.3, max(v) + 0.3, net) for net, v in spans.items())
+    segs = sorted((min(v) - 0.4, max(v) + 0.4, net) for net, v in spans.items())
     tracks, ends = {}, []
     for x0, x1, net in segs:
         for t, e in enumerate(ends):
@@ -336,6 +335,8 @@ for net in sorted(nets_rows, key=lambda n: (-len(nets_rows[n]), n)):
                 abs(cand - tx) >= RISER or thi < lo or tlo > hi
                 for tx, tlo, thi in taken):
             break
+    else:
+        raise RuntimeError("no place for the riser of %s" % net)
     riser_x[net] = cand
     taken.append((cand, lo, hi))
 
