@@ -5,9 +5,11 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PDK ?= ihp-sg13g2
 export SPICE_USERINIT_DIR := $(CURDIR)/spice
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
 BUILD   := build/hand
 
-.PHONY: setup test pytest signoff sim blocks crossings clean
+.PHONY: setup test pytest signoff sim blocks gds rules plot crossings clean
 
 #---- set-up --------------------------------------------------------------------
 # Python packages from one list, so a fresh machine needs nothing else.
@@ -16,13 +18,24 @@ setup:
 
 #---- tests and sign-off --------------------------------------------------------
 test: setup
-	$(MAKE) pytest signoff
+	$(MAKE) pytest gds rules signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
+
+#---- OTA3 layout ---------------------------------------------------------------
+gds:
+	mkdir -p build/gds
+	klayout -zz -rd out=build/gds/ota3.gds -r layout/ota3.py
+
+rules: gds
+	$(PYTHON) layout/rules.py build/gds/ota3.gds
+
+plot: gds
+	klayout -zz -rd gds=build/gds/ota3.gds -rd png=doc/plots/ota3_layout.png -r layout/plot.py
 
 #---- hand runs at tt --------------------------------------------------------------
 sim: setup
