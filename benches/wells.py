@@ -12,12 +12,14 @@ TOP = "xdut.xcore"  # coaxtune's core inside the bench's xdut
 
 # (device, source node, drain node or None when it is vss, well node)
 DEVICES = []
+# OTA3 is drawn: its extraction is flat, so a unit's inner net xu1/cs is
+# xu1_cs, and signoff does not rewrite probes inside a control file.
 for unit in range(1, 5):
-    u = f"{TOP}.xota.xu{unit}"
+    u = f"{TOP}.xota.xu{unit}_"
     DEVICES += [
-        (f"ota3 unit {unit} xmz", f"{u}.cs", f"{u}.dz", f"{TOP}.z"),
-        (f"ota3 unit {unit} xmm", f"{u}.cs", f"{u}.dm", f"{TOP}.vmid"),
-        (f"ota3 unit {unit} xms", f"{u}.cs", None, f"{TOP}.z"),
+        (f"ota3 unit {unit} xmz", f"{u}cs", f"{u}dz", f"{TOP}.z"),
+        (f"ota3 unit {unit} xmm", f"{u}cs", f"{u}dm", f"{TOP}.vmid"),
+        (f"ota3 unit {unit} xms", f"{u}cs", None, f"{TOP}.z"),
     ]
 DEVICES += [
     ("cdu xpa", f"{TOP}.xcdu.ptl", f"{TOP}.xcdu.pd1", "iin"),

@@ -5,102 +5,102 @@
 * startup.sp after their transients.
 let fwd = -10
 * ota3 unit 1 xmz
-let f = vecmax(v(xdut.xcore.xota.xu1.cs) - v(xdut.xcore.z))
+let f = vecmax(v(xdut.xcore.xota.xu1_cs) - v(xdut.xcore.z))
 if f gt fwd
   let fwd = f
 end
 * ota3 unit 1 xmz
-let f = vecmax(v(xdut.xcore.xota.xu1.dz) - v(xdut.xcore.z))
+let f = vecmax(v(xdut.xcore.xota.xu1_dz) - v(xdut.xcore.z))
 if f gt fwd
   let fwd = f
 end
 * ota3 unit 1 xmm
-let f = vecmax(v(xdut.xcore.xota.xu1.cs) - v(xdut.xcore.vmid))
+let f = vecmax(v(xdut.xcore.xota.xu1_cs) - v(xdut.xcore.vmid))
 if f gt fwd
   let fwd = f
 end
 * ota3 unit 1 xmm
-let f = vecmax(v(xdut.xcore.xota.xu1.dm) - v(xdut.xcore.vmid))
+let f = vecmax(v(xdut.xcore.xota.xu1_dm) - v(xdut.xcore.vmid))
 if f gt fwd
   let fwd = f
 end
 * ota3 unit 1 xms
-let f = vecmax(v(xdut.xcore.xota.xu1.cs) - v(xdut.xcore.z))
+let f = vecmax(v(xdut.xcore.xota.xu1_cs) - v(xdut.xcore.z))
 if f gt fwd
   let fwd = f
 end
 * ota3 unit 2 xmz
-let f = vecmax(v(xdut.xcore.xota.xu2.cs) - v(xdut.xcore.z))
+let f = vecmax(v(xdut.xcore.xota.xu2_cs) - v(xdut.xcore.z))
 if f gt fwd
   let fwd = f
 end
 * ota3 unit 2 xmz
-let f = vecmax(v(xdut.xcore.xota.xu2.dz) - v(xdut.xcore.z))
+let f = vecmax(v(xdut.xcore.xota.xu2_dz) - v(xdut.xcore.z))
 if f gt fwd
   let fwd = f
 end
 * ota3 unit 2 xmm
-let f = vecmax(v(xdut.xcore.xota.xu2.cs) - v(xdut.xcore.vmid))
+let f = vecmax(v(xdut.xcore.xota.xu2_cs) - v(xdut.xcore.vmid))
 if f gt fwd
   let fwd = f
 end
 * ota3 unit 2 xmm
-let f = vecmax(v(xdut.xcore.xota.xu2.dm) - v(xdut.xcore.vmid))
+let f = vecmax(v(xdut.xcore.xota.xu2_dm) - v(xdut.xcore.vmid))
 if f gt fwd
   let fwd = f
 end
 * ota3 unit 2 xms
-let f = vecmax(v(xdut.xcore.xota.xu2.cs) - v(xdut.xcore.z))
+let f = vecmax(v(xdut.xcore.xota.xu2_cs) - v(xdut.xcore.z))
 if f gt fwd
   let fwd = f
 end
 * ota3 unit 3 xmz
-let f = vecmax(v(xdut.xcore.xota.xu3.cs) - v(xdut.xcore.z))
+let f = vecmax(v(xdut.xcore.xota.xu3_cs) - v(xdut.xcore.z))
 if f gt fwd
   let fwd = f
 end
 * ota3 unit 3 xmz
-let f = vecmax(v(xdut.xcore.xota.xu3.dz) - v(xdut.xcore.z))
+let f = vecmax(v(xdut.xcore.xota.xu3_dz) - v(xdut.xcore.z))
 if f gt fwd
   let fwd = f
 end
 * ota3 unit 3 xmm
-let f = vecmax(v(xdut.xcore.xota.xu3.cs) - v(xdut.xcore.vmid))
+let f = vecmax(v(xdut.xcore.xota.xu3_cs) - v(xdut.xcore.vmid))
 if f gt fwd
   let fwd = f
 end
 * ota3 unit 3 xmm
-let f = vecmax(v(xdut.xcore.xota.xu3.dm) - v(xdut.xcore.vmid))
+let f = vecmax(v(xdut.xcore.xota.xu3_dm) - v(xdut.xcore.vmid))
 if f gt fwd
   let fwd = f
 end
 * ota3 unit 3 xms
-let f = vecmax(v(xdut.xcore.xota.xu3.cs) - v(xdut.xcore.z))
+let f = vecmax(v(xdut.xcore.xota.xu3_cs) - v(xdut.xcore.z))
 if f gt fwd
   let fwd = f
 end
 * ota3 unit 4 xmz
-let f = vecmax(v(xdut.xcore.xota.xu4.cs) - v(xdut.xcore.z))
+let f = vecmax(v(xdut.xcore.xota.xu4_cs) - v(xdut.xcore.z))
 if f gt fwd
   let fwd = f
 end
 * ota3 unit 4 xmz
-let f = vecmax(v(xdut.xcore.xota.xu4.dz) - v(xdut.xcore.z))
+let f = vecmax(v(xdut.xcore.xota.xu4_dz) - v(xdut.xcore.z))
 if f gt fwd
   let fwd = f
 end
 * ota3 unit 4 xmm
-let f = vecmax(v(xdut.xcore.xota.xu4.cs) - v(xdut.xcore.vmid))
+let f = vecmax(v(xdut.xcore.xota.xu4_cs) - v(xdut.xcore.vmid))
 if f gt fwd
   let fwd = f
 end
 * ota3 unit 4 xmm
-let f = vecmax(v(xdut.xcore.xota.xu4.dm) - v(xdut.xcore.vmid))
+let f = vecmax(v(xdut.xcore.xota.xu4_dm) - v(xdut.xcore.vmid))
 if f gt fwd
   let fwd = f
 end
 * ota3 unit 4 xms
-let f = vecmax(v(xdut.xcore.xota.xu4.cs) - v(xdut.xcore.z))
+let f = vecmax(v(xdut.xcore.xota.xu4_cs) - v(xdut.xcore.z))
 if f gt fwd
   let fwd = f
 end
