@@ -6,7 +6,7 @@
 #   make blocks   the block runs at tt (bias levels, cdu Zin, ota3 gm per state)
 #   make gds      OTA3's layout, build/gds/ota3.gds (klayout.db, kit PCells)
 #   make rules    the own LU.b and wide-spacing checks on build/gds/ota3.gds
-#   make plot     docs/plots/ota3_layout.png from build/gds/ota3.gds
+#   make plot     doc/plots/ota3_layout.png from build/gds/ota3.gds
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PDK ?= ihp-sg13g2
@@ -42,7 +42,7 @@ rules: gds
 	$(PYTHON) layout/rules.py build/gds/ota3.gds
 
 plot: gds
-	klayout -zz -rd gds=build/gds/ota3.gds -rd png=docs/plots/ota3_layout.png -r layout/plot.py
+	klayout -zz -rd gds=build/gds/ota3.gds -rd png=doc/plots/ota3_layout.png -r layout/plot.py
 
 clean:
 	rm -rf build
