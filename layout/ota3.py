@@ -181,13 +181,11 @@ def half(u, mirrored):
                   Tap("ntap1", "z")]),
         ("vmid", [Mos("pmos", MM, n("dm"), "vgb", n("cs"), "vmid"),
                   Tap("ntap1", "vmid")]),
-        ("vdd",  [Mos("pmos", PO, n("po1"), n("pm"), "vdd", "vdd"),
-                  Mos("pmos", POC, "xp", "vbpc", n("po1"), "vdd"),
-                  Tap("ntap1", "vdd")]),
         ("vdd",  [Mos("pmos", MTC, n("t2"), "vbpc", n("t1"), "vdd"),
                   Tap("ntap1", "vdd")]),
         ("vdd",  [Mos("pmos", MT, n("t1"), "vbp", "vdd", "vdd"),
                   Tap("ntap1", "vdd")]),
+        ("vdd",  [Tap("ntap1", "vdd")]),
         ("vdd",  [Tap("ntap1", "vdd")]),
         (None,   [] if mirrored else [Cap(n("dm"), "z")]),
     ]
@@ -203,13 +201,18 @@ def centre():
                     Mos("nmos", N3C, "xm", "vbnc", n("n3"), "vss")]
         rows[2] += [Mos("nmos", N3, n("n3"), n("dz"), "vss", "vss"),
                     Mos("nmos", GN, n("t2"), en, n("cs"), "vss")]
-        rows[5] += [Mos("pmos", PM, n("pm1"), n("pm"), "vdd", "vdd"),
-                    Mos("pmos", P2, n("p21"), n("pm"), "vdd", "vdd")]
-        rows[6] += [Mos("pmos", PMC, n("pm"), "vbpc", n("pm1"), "vdd"),
-                    Mos("pmos", P2C, "xm", "vbpc", n("p21"), "vdd")]
-        rows[7] += [Mos("pmos", MT_C, n("t1"), "vbp", "vdd", "vdd")]
-        rows[8] += [Mos("pmos", MTC_C, n("t2"), "vbpc", n("t1"), "vdd"),
+        rows[5] += [Mos("pmos", MTC_C, n("t2"), "vbpc", n("t1"), "vdd"),
                     Mos("pmos", GP, n("t2"), enb, n("cs"), "vdd")]
+        rows[6] += [Mos("pmos", MT_C, n("t1"), "vbp", "vdd", "vdd")]
+        # the pMOS mirror: xpo's halves either side of its reference
+        rows[7] += [Mos("pmos", PO, n("po1"), n("pm"), "vdd", "vdd"),
+                    Mos("pmos", PM, n("pm1"), n("pm"), "vdd", "vdd"),
+                    Mos("pmos", P2, n("p21"), n("pm"), "vdd", "vdd"),
+                    Mos("pmos", PO, n("po1"), n("pm"), "vdd", "vdd")]
+        rows[8] += [Mos("pmos", POC, "xp", "vbpc", n("po1"), "vdd"),
+                    Mos("pmos", PMC, n("pm"), "vbpc", n("pm1"), "vdd"),
+                    Mos("pmos", P2C, "xm", "vbpc", n("p21"), "vdd"),
+                    Mos("pmos", POC, "xp", "vbpc", n("po1"), "vdd")]
     for r in (0, 1, 2):
         rows[r].append(Tap("ptap1", "vss"))
     for r in (5, 6, 7, 8):
@@ -279,26 +282,52 @@ CHAN_MIN = 2.6
 BAND_LO, BAND_HI = 0.9, 0.6
 
 
+# Only a quiet neighbour beside xp and pm: their wires' capacitance to a
+# neighbour turns its swing, or supply ripple, into output current (pm's four
+# times over, through the 4:1 mirror).  vss guards xp, vdd pm.
+GUARD     = {"xp": "vss", "pm": "vdd"}
+
+
+def base(net):
+    return net.split(".")[-1]
+
+
+def clash(a, b):
+    """True where a and b may not run side by side."""
+    if a == b:
+        return False
+    return ((base(a) in GUARD and GUARD[base(a)] != b) or
+            (base(b) in GUARD and GUARD[base(b)] != a))
+
+
+def overlap(s, t, gap):
+    return s[0] < t[1] + gap and t[0] < s[1] + gap
+
+
 def channel_tracks(pins, risers):
-    """Interval colouring of the nets' Metal3 segments in one channel."""
+    """Metal3 tracks of one channel: first fit, longest segment first."""
     spans = {}
     for x, _, net, _ in pins:
         spans.setdefault(net, []).append(x)
     for net, xr in risers.items():
         if net in spans:
             spans[net].append(xr)
-    segs = sorted((min(v) - 0.4, max(v) + 0.4, net) for net, v in spans.items())
-    tracks, ends = {}, []
-    for x0, x1, net in segs:
-        for t, e in enumerate(ends):
-            if e + 0.5 < x0:
-                ends[t] = x1
+    segs = sorted(((min(v) - 0.4, max(v) + 0.4, net) for net, v in spans.items()),
+                  key=lambda q: q[0] - q[1])
+    tracks, used = {}, []
+    for seg in segs:
+        t = 0
+        while True:
+            while len(used) <= t + 1:
+                used.append([])
+            if (not any(overlap(seg, o, 0.5) for o in used[t]) and
+                    not any(clash(seg[2], o[2]) and overlap(seg, o, 0.5)
+                            for n in (t - 1, t + 1) if n >= 0 for o in used[n])):
                 break
-        else:
-            ends.append(x1)
-            t = len(ends) - 1
-        tracks[net] = (t, x0, x1)
-    return tracks, len(ends)
+            t += 1
+        used[t].append(seg)
+        tracks[seg[2]] = (t, seg[0], seg[1])
+    return tracks, 1 + max(t for t, _, _ in tracks.values())
 
 
 # The pins' x places do not depend on y: a dry placement of each row gives
@@ -332,13 +361,14 @@ for net in sorted(nets_rows, key=lambda n: (-len(nets_rows[n]), n)):
     for step in range(2000):
         cand = want + (step + 1) // 2 * RISER * (1 if step % 2 else -1)
         if 0.5 < cand < WIDTH - 0.5 and all(
-                abs(cand - tx) >= RISER or thi < lo or tlo > hi
-                for tx, tlo, thi in taken):
+                abs(cand - tx) >= RISER * (2 if clash(net, tn) else 1)
+                or thi < lo or tlo > hi
+                for tx, tlo, thi, tn in taken):
             break
     else:
         raise RuntimeError("no place for the riser of %s" % net)
     riser_x[net] = cand
-    taken.append((cand, lo, hi))
+    taken.append((cand, lo, hi, net))
 
 # tracks per channel, then the rows' y places bottom-up
 chan = []
