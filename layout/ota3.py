@@ -42,9 +42,11 @@ L = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0),
      "tv1": (125, 0), "tm1": (126, 0), "nwell": (31, 0), "m3pin": (30, 2)}
 DEV_GAP   = 0.9
 COL_GAP   = 2.6
-TRACK     = 0.45
+# Track pitches: at 0.45 um the coupling between neighbouring tracks made the
+# diode and mirror nodes slow (xp into X lagged 1.5 deg at 1.1 MHz, tt).
+TRACK     = 0.7
 M3W       = 0.2
-RISER     = 0.6
+RISER     = 0.9
 GATE_DX   = 0.72
 UNITS     = ["u1", "u2", "u3", "u4"]
 # unit 1's gate is tied on
@@ -196,6 +198,9 @@ def centre():
     for u in UNITS:
         n = lambda s: "%s.%s" % (u, s)
         en, enb = EN[u]
+        if u == "u3":
+            for r in (5, 6, 7, 8):
+                rows[r].append(Tap("ntap1", "vdd"))
         rows[0] += [Mos("nmos", N2, n("n2"), n("dm"), "vss", "vss")]
         rows[1] += [Mos("nmos", N2C, n("pm"), "vbnc", n("n2"), "vss"),
                     Mos("nmos", N3C, "xm", "vbnc", n("n3"), "vss")]
@@ -215,8 +220,9 @@ def centre():
                     Mos("pmos", POC, "xp", "vbpc", n("po1"), "vdd")]
     for r in (0, 1, 2):
         rows[r].append(Tap("ptap1", "vss"))
+    # well ties at the ends and the middle: one was too far (LU.a)
     for r in (5, 6, 7, 8):
-        rows[r].append(Tap("ntap1", "vdd"))
+        rows[r] = [Tap("ntap1", "vdd")] + rows[r] + [Tap("ntap1", "vdd")]
     wells = [None, None, None, None, None, "vdd", "vdd", "vdd", "vdd", None]
     return list(zip(wells, rows))
 
