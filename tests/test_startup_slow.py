@@ -1,0 +1,125 @@
+"""Short tests of benches/startup_slow.ctl on made-up waveforms: known release
+and alive levels, both orders of the two, chatter, settling, and waveforms
+from which no figure may be taken."""
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+CTL = Path(__file__).resolve().parent.parent / "benches" / "startup_slow.ctl"
+
+pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+
+# ---- a deck of ideal sources standing for the filter's nodes ------------------
+# the supply ramps 0 -> 1.2 V over 200 us; time in us, one point a 0.5 us step
+
+
+def pwl(points):
+    return " ".join(f"{t}u {v}" for t, v in points)
+
+
+def run(tmp_path, hold, iref_p, vm=None, ib=None):
+    """Figures the control file prints for these waveforms: {name: value}."""
+    vm = vm or [(0, 0), (200, 0.6), (320, 0.6)]
+    ib = ib or [(0, 0), (200, 4e-6), (320, 4e-6)]
+    deck = f"""* startup_slow.ctl test
+vsup sup 0 pwl(0 0 200u 1.2 320u 1.2)
+vhold hold 0 pwl({pwl(hold)})
+vrn iref_n 0 pwl(0 0 200u 0.1 320u 0.1)
+vrp iref_p 0 pwl({pwl(iref_p)})
+vvm vm 0 pwl({pwl(vm)})
+vib ib 0 pwl({pwl(ib)})
+r1 sup 0 1k
+r2 hold 0 1k
+r3 iref_n 0 1k
+r4 iref_p 0 1k
+r5 vm 0 1k
+r6 ib 0 1k
+.control
+tran 0.5u 320u 0 0.5u
+let tramp  = 200u
+let sup    = v(sup)
+let hold   = v(hold)
+let iref_p = v(iref_p)
+let iref_n = v(iref_n)
+let vm     = v(vm)
+let ib     = v(ib)
+let il     = v(ib)
+.include {CTL}
+.endc
+.end
+"""
+    path = tmp_path / "t.sp"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return {k: float(v) for k, v in re.findall(r"^(\w+) = (\S+)$", done.stdout, flags=re.M)}
+
+
+# hold: up with the supply, released at 160 us (0.96 V)
+HOLD_160 = [(0, 0), (160, 0.96), (160.5, 0), (320, 0)]
+# pMOS share: final 0.05 / 0.1 = 0.5; 90% of it (0.045 at iref_n = 0.05 ...)
+# reached at 100 us (0.6 V): iref_p steps from 0.2 to 1.0 of its share there
+ALIVE_100 = [(0, 0), (99.5, 0.2 * 0.5 * 0.0497), (100, 0.5 * 0.05), (200, 0.05), (320, 0.05)]
+
+
+def test_release_above_alive(tmp_path):
+    fig = run(tmp_path, HOLD_160, ALIVE_100)
+    assert fig["release_v"] == pytest.approx(0.96, abs=0.005)
+    assert fig["alive_v"] == pytest.approx(0.60, abs=0.005)
+    assert fig["release_margin_mv"] == pytest.approx(360, abs=6)
+    assert fig["hold_dips"] == 0
+
+
+def test_release_below_alive_is_negative(tmp_path):
+    # hold released at 80 us (0.48 V), alive at 150 us (0.9 V)
+    hold = [(0, 0), (80, 0.48), (80.5, 0), (320, 0)]
+    alive = [(0, 0), (149.5, 0.2 * 0.5 * 0.0747), (150, 0.5 * 0.075), (200, 0.05), (320, 0.05)]
+    fig = run(tmp_path, hold, alive)
+    assert fig["release_v"] == pytest.approx(0.48, abs=0.005)
+    assert fig["alive_v"] == pytest.approx(0.90, abs=0.005)
+    assert fig["release_margin_mv"] == pytest.approx(-420, abs=6)
+
+
+def test_release_after_ramp_end(tmp_path):
+    # released 30 us after the ramp's end: the full supply
+    hold = [(0, 0), (200, 1.2), (230, 1.2), (230.5, 0), (320, 0)]
+    fig = run(tmp_path, hold, ALIVE_100)
+    assert fig["release_v"] == pytest.approx(1.2, abs=0.001)
+
+
+def test_chatter_counted(tmp_path):
+    # low for 2 us at 120 us, between assertion and release
+    hold = [(0, 0), (120, 0.72), (120.5, 0), (122, 0), (122.5, 0.735), (160, 0.96), (160.5, 0), (320, 0)]
+    fig = run(tmp_path, hold, ALIVE_100)
+    assert fig["hold_dips"] >= 3
+    assert fig["release_v"] == pytest.approx(0.96, abs=0.005)
+
+
+def test_settle_from_ramp_end(tmp_path):
+    # vmid 2% low until 250 us
+    vm = [(0, 0), (200, 0.588), (250, 0.588), (250.5, 0.6), (320, 0.6)]
+    fig = run(tmp_path, HOLD_160, ALIVE_100, vm=vm)
+    assert fig["settle_us"] == pytest.approx(50, abs=1)
+
+
+def test_hold_never_released_gives_no_release_figure(tmp_path):
+    hold = [(0, 0), (200, 1.2), (320, 1.2)]
+    fig = run(tmp_path, hold, ALIVE_100)
+    assert "release_v" not in fig and "release_margin_mv" not in fig and "hold_dips" not in fig
+
+
+def test_bias_alive_only_at_the_end_fails_the_release(tmp_path):
+    # iref_p stays at a fifth of its share until the end, then jumps
+    alive = [(0, 0), (319, 0.2 * 0.5 * 0.1), (320, 0.05)]
+    fig = run(tmp_path, HOLD_160, alive)
+    assert fig["alive_v"] == pytest.approx(1.2, abs=0.001)
+    assert fig["release_margin_mv"] == pytest.approx(-240, abs=6)
+
+
+def test_no_reference_current_gives_no_release_figure(tmp_path):
+    fig = run(tmp_path, HOLD_160, [(0, 0), (320, 0)])
+    assert "release_margin_mv" not in fig
