@@ -6,18 +6,31 @@
 *---- nMOS reference ------------------------------------------------------------
 * ibias through 5 NU + 5 NUC; the pin is vbnc
 * rbn: 10 uA x 15.7 kOhm puts NU's drain near 0.17 V in every copy
+* NU is up to 28 mV into triode at tt, ss_hot and ff_hot (make headroom);
+* its copies sit within 26 mV of the reference's vds, and NUC keeps their
+* output resistance
 xrin   ibias  vbnc   vss     rppd          w=2u    l=1u    b=0
 xrbn   vbnc   vbn_r  vss     rppd          w=1u    l=61u   b=0
 xmnc0  vbn_r  vbnc   nr   vss  sg13_lv_nmos  w=5u  l=0.5u  ng=5
 xmn0   nr     vbn_r  vss  vss  sg13_lv_nmos  w=5u  l=2u    ng=5
 * vbn switch and hold pull-down
-xsn    vbn_r  holdb  vbn  vss  sg13_lv_nmos  w=1u  l=0.13u ng=1
+* 100 kOhm before the switch: at release the vbn line charges in about
+* 0.2 us instead of pulling vbn_r down at once (ibias's node then ran
+* away and ngspice stopped, startup at tt)
+xrsn1  vbn_r  vbs1   vss     rppd          w=0.5u  l=98u   b=0
+xrsn2  vbs1   vbs    vss     rppd          w=0.5u  l=98u   b=0
+xsn    vbs    holdb  vbn  vss  sg13_lv_nmos  w=1u  l=0.13u ng=1
 xpdn   vbn    hold   vss  vss  sg13_lv_nmos  w=1u  l=0.13u ng=1
 xcbn   vbn    vss    cap_cmim                w=20u l=20u
 xcbnc  vbnc   vss    cap_cmim                w=20u l=20u
 
 *---- pMOS reference -------------------------------------------------------------
 * NU + NUC sink 2 uA from PU + PUC; rbp 50 kOhm puts vbpc 0.1 V under vbp
+* PU is 14 to 53 mV into triode at every corner (make headroom). Harmless:
+* each copy's PUC puts its PU at the reference's vds (within 2 mV), so the
+* copies match, and PUC keeps the output resistance. A larger drop would
+* push the PUC cascodes of ota3's tails (46 mV left at ss_hot) and of
+* outmirror (13 mV at ff_hot) out of saturation instead.
 * off in hold (vbn at vss), vbp parked at vdd
 xmn1   n1     vbn    vss  vss  sg13_lv_nmos  w=1u  l=2u    ng=1
 xmnc1  vbpc   vbnc   n1   vss  sg13_lv_nmos  w=1u  l=0.5u  ng=1
@@ -44,13 +57,16 @@ xrd11  d10    d11    vss     rppd          w=0.5u  l=98u   b=0
 xrd12  d11    vdd    vss     rppd          w=0.5u  l=98u   b=0
 
 *---- vmid filter -------------------------------------------------------------------
-* 150 kOhm with 3 pF, then 100 kOhm with 6 pF
-* 10 mV at 1.8 MHz on vdd leaves about 0.15 mV
+* 150 kOhm with 3 pF, then 100 kOhm with 12 pF
+* 12 pF, not 6: the signal and the state steps that the vmid-side BD
+* sources put on vmid are halved
 xcm0   vm0    vss    cap_cmim                w=44u l=44u
 xrm1   vm0    vm1    vss     rppd          w=0.5u  l=98u   b=0
 xrm2   vm1    vmid   vss     rppd          w=0.5u  l=98u   b=0
 xcm1   vmid   vss    cap_cmim                w=44u l=44u
 xcm2   vmid   vss    cap_cmim                w=44u l=44u
+xcm3   vmid   vss    cap_cmim                w=44u l=44u
+xcm4   vmid   vss    cap_cmim                w=44u l=44u
 
 *---- vref filter ---------------------------------------------------------------------
 * 146 kOhm with 2 pF, then 250 kOhm with 2 pF
