@@ -152,7 +152,7 @@ xokn   ok     kn     vss  vss  sg13_lv_nmos  w=0.5u l=0.13u ng=1
 *---- power-on hold: delay ------------------------------------------------------------------
 * tc held at vdd until ok; then 2.6 pF discharged by about 70 nA
 * (8 x w=0.5u l=5u in series on vbn_r, a 1/40 NU copy) reaches the
-* trigger's 0.34 vdd about 30 us later
+* trigger's 0.34 vdd about 30 us later (tt)
 * The sink is switched off until ok: below 0.4 V the reset cannot
 * beat it (vbn_r is up first), and tc would drop hold (slow ramp).
 xtr    tc     ok     vdd  vdd  sg13_lv_pmos  w=0.5u l=0.13u ng=1
@@ -179,7 +179,7 @@ cwhb0  hb0    vss    5f
 cwsp   sp     vss    2f
 cwsn   sn     vss    2f
 cwtc   tc     vss    2f
-cwko   ok     vss    2f
+cwok   ok     vss    2f
 * hold = not hb0, holdb = not hold
 * l=2u on the release side: edges of tens of ns, so the release does
 * not switch every clamp and bias line at once (ngspice stopped there)
