@@ -9,7 +9,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 BUILD   := build/hand
 
-.PHONY: setup test pytest signoff sim blocks gds rules plot crossings clean
+.PHONY: setup test pytest signoff sim blocks headroom gds rules plot crossings clean
 
 #---- set-up --------------------------------------------------------------------
 # Python packages from one list, so a fresh machine needs nothing else.
@@ -46,6 +46,10 @@ blocks:
 	  echo "== $$deck"; ngspice -b $$deck > $(BUILD)/blocks/$$(basename $$deck .sp).log 2>&1 || \
 	  { tail -20 $(BUILD)/blocks/$$(basename $$deck .sp).log; exit 1; }; \
 	  grep -E '^[a-z_0-9]+ += ' $(BUILD)/blocks/$$(basename $$deck .sp).log; done
+
+# vds - vdsat of every current source and cascode at the five corners, n = 4
+headroom:
+	$(PYTHON) benches/blocks/headroom.py $(BUILD)/headroom
 
 #---- crossings, outside CI ----------------------------------------------------------
 CROSSINGS := x_ss_cold_bcs,x_ff_hot_lo_bcs,x_ff_hot_lo_typ,x_ff_hot_wcs,x_ff_cold_wcs,x_ss_hot_hi_wcs
