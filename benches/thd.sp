@@ -4,8 +4,9 @@
 * tone at its f0 from the Norton source, on from 3 us into the state for
 * whole cycles. coaxtune.measure thd takes the THD of ibp (2nd to 5th
 * harmonic, single-frequency DFTs over 8 us of whole cycles from 9 us into
-* each state). The deck itself prints well_fwd_mv: the largest forward bias
-* of any bulk-driven pMOS source or drain over its own well in the run.
+* each state) and, with no row, of ilp (thd_lp_db). The deck itself prints
+* well_fwd_mv: the largest forward bias of any bulk-driven pMOS source or
+* drain over its own well in the run.
 .include fixture.spice
 xdut vdd vss ibias iin nsel1 nsel0 ibp ilp coaxtune
 hbp hbp 0 vmbp 1
@@ -34,7 +35,7 @@ i4b vref iin sin(0 {-amp} {fa4} {3*tstate+ton+na4/fa4})
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(hbp) i(vmbp)
+save v(vdd) v(hbp) i(vmbp) i(vmlp)
 .include wells_save.ctl
 op
 let vtop = v(vdd)
@@ -58,7 +59,8 @@ end
 reset
 tran 2n 80u 0 2n
 let bp = i(vmbp)
-wrdata thd_tran.txt bp
+let lp = i(vmlp)
+wrdata thd_tran.txt bp lp
 .include wells_fwd.ctl
 .endc
 .end

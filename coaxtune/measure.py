@@ -275,14 +275,16 @@ def post_steps(folder):
 
 
 def post_thd(folder):
-    """thd: per state, THD of the bandpass output in thd_tran.txt (time, bp)
-    over the state's window."""
+    """thd: per state, THD of the bandpass output and of the lowpass output
+    in thd_tran.txt (time, bp, lp) over the state's window."""
     table = load_table(Path(folder) / "thd_tran.txt")
-    time, bp = table["time"], column(table, "bp")
+    time, bp, lp = table["time"], column(table, "bp"), column(table, "lp")
     lines = []
     for n, f0, start, cycles, _ in _windows(folder, "thd"):
         value = thd_db(time, bp, f0, start, int(cycles))
+        low = thd_db(time, lp, f0, start, int(cycles))
         lines += [f"thd_n{int(n)}_db = {value:.3f}", f"thd_db = {value:.3f}"]
+        lines += [f"thd_lp_n{int(n)}_db = {low:.3f}", f"thd_lp_db = {low:.3f}"]
     return lines
 
 

@@ -288,18 +288,30 @@ def test_post_steps_known(tmp_path):
 def test_post_thd_known(tmp_path):
     f0s, hd = [1.1e6, 1.5e6, 1.9e6, 2.2e6], [0.01, 0.003, 0.02, 0.001]
     t = uneven_time(80e-6, 200000)
-    y = np.zeros_like(t)
+    y, lp = np.zeros_like(t), np.zeros_like(t)
     rows = []
     for k, (f0, h) in enumerate(zip(f0s, hd)):
         inside = (t >= k * 20e-6) & (t < (k + 1) * 20e-6)
         w = 2 * math.pi * f0 * t[inside]
         y[inside] = 2e-6 * (np.sin(w) + h * np.sin(2 * w) + h * np.sin(3 * w))
+        lp[inside] = 8e-6 - 4e-6 * (np.cos(w) + 2 * h * np.cos(2 * w))
         rows.append((k + 1, f0, k * 20e-6 + 9e-6, int(8e-6 * f0), 2e-6))
-    write(tmp_path / "thd_tran.txt", ["time", "bp"], t, y)
+    write(tmp_path / "thd_tran.txt", ["time", "bp", "lp"], t, y, lp)
     write(tmp_path / "thd_windows.txt", ["n", "f0", "start", "cycles", "amp"], *zip(*rows))
-    got = {name: float(value) for name, value in (line.split(" = ") for line in m.post_thd(tmp_path)) if name != "thd_db"}
+    lines = [line.split(" = ") for line in m.post_thd(tmp_path)]
+    got = {name: float(value) for name, value in lines if name not in ("thd_db", "thd_lp_db")}
     for n, h in enumerate(hd, start=1):
         assert got[f"thd_n{n}_db"] == pytest.approx(20 * math.log10(h * math.sqrt(2)), abs=0.1)
+        assert got[f"thd_lp_n{n}_db"] == pytest.approx(20 * math.log10(2 * h), abs=0.1)
+    assert [float(v) for name, v in lines if name == "thd_lp_db"] == [got[f"thd_lp_n{n}_db"] for n in (1, 2, 3, 4)]
+
+
+def test_post_thd_without_lowpass_fails(tmp_path):
+    t = uneven_time(80e-6, 20000)
+    write(tmp_path / "thd_tran.txt", ["time", "bp"], t, np.sin(2 * math.pi * 1e6 * t))
+    write(tmp_path / "thd_windows.txt", ["n", "f0", "start", "cycles", "amp"], [1, 2, 3, 4], [1e6] * 4, [9e-6, 29e-6, 49e-6, 69e-6], [8] * 4, [2e-6] * 4)
+    with pytest.raises(m.MeasureError):
+        m.post_thd(tmp_path)
 
 
 def test_post_steps_states_out_of_order_fail(tmp_path):
