@@ -25,10 +25,13 @@
 
 .subckt outmirror vdd vss vbp vbpc vbn vbnc zc xm ibp ilp
 
-*** zc -> ibp, 1:1 (2 slices each)
-xp1 a1 zc vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
+*** zc -> ibp, 1:1 (one main slice at 4 uA each)
+* Small gates: the zc node's capacitance times the diode's nonlinear Vsg
+* adds second harmonic to ibp (four slices of l=1u each made it 13 nA at n=4,
+* ff 85 C, against 4 nA now)
+xp1 a1 zc vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
 xp1c zc vbpc a1 vdd sg13_lv_pmos w=6u l=0.5u ng=2
-xp2 a2 zc vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
+xp2 a2 zc vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
 xp2c ibp vbpc a2 vdd sg13_lv_pmos w=6u l=0.5u ng=2
 
 *** xm quiescent sink: NU + NUC, 2 uA, so both signs of I_LP pass
