@@ -15,8 +15,9 @@ save v(xdut.xcore.xbias.vbpr) v(xdut.xcore.xbias.vbpcr)
 save v(xdut.xcore.vbnc) v(xdut.xcore.xbias.vbn_r)
 .include wells_save.ctl
 *---- transient -----------------------------------------------------------------
-* 20 ns steps at most: 50 ns stopped at the detector flip at ff_cold
-tran 10n 320u 0 20n uic
+* 10 ns steps at most: 50 ns stopped at the detector flip at ff_cold, and
+* 20 ns at the release at ss_hot once OTA3 was simulated from its extraction
+tran 10n 320u 0 10n uic
 *---- figures -------------------------------------------------------------------
 let tramp = 200u
 let sup   = v(vdd)

@@ -32,4 +32,128 @@ fix or the reason for none, and the test or run with its result.
      - Severity
      - Fix, or reason for none
      - Test or run, and result
-@@ROWS@@
+   * - R1
+     - The mixer's 50 kΩ ∥ 1 pF loads X: gain −3.6 dB and Q 0.88 at the plan point.
+     - high
+     - The p conveyor is the input port: the mixer current enters its virtual ground and its output drives X. Every bench divides by the Norton source current.
+     - ``steps`` gain_db per state (row main_typ): −0.10 to +0.18 dB at tt (limit ±1 dB). Block run ``cdu_zin`` at tt: \|Zin(p)\| 448, 544 and 671 Ω at 1, 2 and 3 MHz (first circuit's p conveyor, unchanged).
+   * - R2
+     - Supply ripple through vmid reaches the output with gain Q: psr 6.5% at n = 4 at the plan point.
+     - high
+     - Two RC sections on vmid, and 12 pF at its end (was 6 pF). The model's injection path is not built yet.
+     - ``ac`` psr_pct per state at every corner (row psr): 0.74 to 1.66% at tt, at most 1.87% (ff_cold, n = 4) against 5%. The 1% stretch is missed in most states, more than on the schematic OTA3 (1.18%) because of the drawn OTA3's wiring.
+   * - R3
+     - Loop excess phase times Q lifts the gain at n = 4 by 2 to 3 dB.
+     - high
+     - Lag budget of 1.5° for the whole loop; a 41 fF phase-lead capacitor in each OTA3 unit. The drawn OTA3 adds about 1.1° at tt (design notes).
+     - ``steps`` gain_db at n = 4 at every corner (row main): +0.18 dB at tt, +0.64 dB at ff_hot, the largest (limit ±3 dB).
+   * - R4
+     - Bulk gm per current cannot buy 60 µS a unit.
+     - high
+     - 27.5 µS a unit from about 12 µA a unit pair; budgets of 200 µA in all.
+     - ``supply`` idd_ua at tt, n = 4: 183.8 µA (limit 250 µA). Row ``gm_n1`` of the OTA3 configuration (extracted, alone): 23.28 to 29.49 µS over the five corners.
+   * - R5
+     - The conveyors' current cannot buy a low \|Zin\| at 3·f0max.
+     - medium
+     - R1 60 kΩ; indirect Miller compensation; \|Zin(n)\| ≤ 5% of R1 to 3·f0max.
+     - Block run ``cdu_zin`` at tt on the first circuit: \|Zin(n)\| 1704 Ω at 9 MHz. Not rerun on the repaired n conveyor; ``make crossings`` carries it and was not run.
+   * - R6
+     - Start-up forward-biases the wells (0.5 to 0.7 V).
+     - high
+     - Power-on hold: X, n and z held at vmid and the bulk-driven tails off until vmid settles.
+     - ``startup`` well_fwd_mv at every corner (row wells_startup): 148 mV at tt, 280 mV at ss_cold, the largest (limit 400 mV).
+   * - R7
+     - The stab bench cannot pass if it counts the resonator.
+     - high
+     - ``stab`` breaks the local loops only: both conveyors and the bias replica, at n = 1 and n = 4.
+     - ``stab`` pm_deg, six loops, every corner (row pm): 60.6° at tt, 56.0° at ff_hot (n conveyor), the least (limit 50°); replica loop about 90°. The measurement refuses a run that misses or repeats a loop.
+   * - R8
+     - The model leaves out what loads X and z.
+     - high
+     - The model takes the Norton source, the node capacitances, Zin and the gains, gm per state complex at f0.
+     - Not built yet: row ``model`` stands in signoff/pending.
+   * - R9
+     - Two budget figures were off (gmb over temperature, OTA3's noise term).
+     - low
+     - Text corrected in the architecture.
+     - ``ac`` f0_n1_mhz at ss_hot and ff_cold: 0.876 MHz at ss_hot and 1.335 MHz at ff_cold (row 0.8 to 1.5 MHz). ``noise`` in_pa_rthz (stretch): 9.4 to 14.4 pA/√Hz at tt, 15.2 at ss_hot, the largest (stretch 20).
+   * - R10
+     - THD at ff_hot starts at the n conveyor's virtual ground: ng at 0.220 V puts its low cascodes in triode, −41.3 dB.
+     - high
+     - n conveyor output copies without the vbn cascode, each over 10 kΩ of rppd, wider vbnc cascodes and mirror, 0.15 pF compensation. ng at ff_hot is 0.27 V, still below the review's 0.3 V aim.
+     - ``thd`` at every corner (row thd): −55.0 dB at tt, −46.1 dB at ff_hot, the worst (limit −40 dB; 6.1 dB of margin). Headroom: ``make headroom``, table in the design notes.
+   * - R11
+     - THD fails under mismatch: 5 of 7 samples at ff_hot, worst −36.3 dB; the nominal figure came from two HD2 terms cancelling.
+     - high
+     - The R10 repair takes the copies out of triode, so a threshold mismatch no longer makes a large HD2. About 10 nA of mismatch HD2 between the copies remains unexplained.
+     - Row thd_mc, 10 fixed-seed samples at ff_hot: every sample met, worst −40.2 dB (sample 4). The 3 dB margin that was aimed at is not reached; the design notes record five attempts.
+   * - R12
+     - The power-on hold does not assert for a slow supply ramp: it releases at 0.31 to 0.43 V.
+     - high
+     - The hold is released by a supply and bias level detector followed by a delay of about 30 µs.
+     - ``startup`` (10 µs ramp, locked rows) and ``startup_slow`` (200 µs ramp, project rows) at every corner: 10 µs ramp, settling 29.0 µs at tt and 31.8 µs at worst, wells 280 mV at worst. 200 µs ramp, release margin 309 mV at tt and 278 mV at worst, wells 252 mV at worst. In the sign-off run the slow ramp stopped at ss_hot with 'timestep too small'; with 10 ns steps a single run there met all four rows (margin 307 mV).
+   * - R13
+     - Saturation claims in the cells do not hold at every corner.
+     - medium
+     - Comments corrected where triode is harmless (PU and NU copies match their reference's vds). Left open: the cdu p conveyor's low cascodes (−66 mV at ff_hot), bias's xmnc0 (−12 mV) and OTA3's xdzc and xdmc (−33 mV).
+     - ``make headroom`` at the five corners, recorded in the design notes (run outside CI, schematic).
+   * - R14
+     - The lowpass output has the least headroom.
+     - low
+     - No change to the xm branch. The thd bench prints the lowpass THD.
+     - ``thd`` thd_lp_db (no row): −42.6 dB at tt, −37.9 dB at ff_hot, n = 4. Under mismatch at ff_hot it reads as poor as −35.9 dB (helper's run outside CI).
+   * - R15
+     - The measurement code prints figures for broken input.
+     - medium
+     - coaxtune.measure refuses each case of the review's list.
+     - pytest: tests/test_measure.py cases for margins outside (−180°, 180°], \|T\| above 1 at the top, fractional states and cycles, zero and negative magnitudes, falling frequencies, repeated column names, missing and repeated loops; all pass in ``make test``.
+   * - R16
+     - vmid carries the signal and the state steps.
+     - low
+     - 12 pF at the end of vmid's filter (was 6 pF).
+     - ``ac`` psr per state (row psr), as R2. The step on vmid itself was not measured again.
+   * - R17
+     - The switches sit in the tails, not in the loop as the specification words it.
+     - low
+     - Kept: the tail is the only place one switch turns a unit fully off, and it keeps the switch out of gm. The datasheet and the model are not written yet.
+     - Not built yet: the model's switch term (signoff/pending, model).
+   * - R18
+     - OTA3 has no Miller capacitor.
+     - low
+     - Kept: OTA3 is a single-stage transconductor with no loop of its own. To be stated in the datasheet.
+     - ``stab`` on every local loop, as R7.
+   * - R19
+     - Flicker noise of OTA3's small mirror device dominates at n = 1.
+     - low
+     - Not changed in this stage: xpm is still 0.5 µm by 0.3 µm.
+     - ``noise`` (stretch) at every corner: 9.4 to 14.4 pA/√Hz at tt, 15.2 at ss_hot, the largest (stretch 20).
+   * - R20
+     - Inner-net probes break once OTA3 is drawn.
+     - high
+     - benches/wells.py writes OTA3's flat extracted names (xu1_cs) into the wells' control files.
+     - ``thd`` and ``startup`` run on the extracted OTA3 at every corner: thd well_fwd_mv 185 mV at worst, startup 280 mV at worst (both limits 400 mV).
+   * - R21
+     - The slow-ramp case cannot fail: settling and wells are met even with the broken timer.
+     - high
+     - startup_slow prints the supply level at which the hold releases less the level at which the bias is alive; row release_slow holds it at 0 or more.
+     - The old timer by hand (tt, startup_slow on the first circuit's bias): release 0.296 V, alive 0.688 V, margin −392 mV, failing the row. Sign-off: release_slow 278 to 321 mV at the corners that ran (see R12).
+   * - R22
+     - A command bench can simulate the schematic in place of the extraction.
+     - medium
+     - For the model bench, which is not built yet: $SIGNOFF_NETLIST before the top level.
+     - Not built yet (signoff/pending, model).
+   * - R23
+     - A circuit fault that the model cannot see does not move a figure of the model.
+     - medium
+     - For the fault of the model stage: plant the slip where a block run sees it.
+     - Not built yet (signoff/pending, fault_circuit_model).
+   * - R24
+     - Splitting single slices for the common centroid breaks exact ratios.
+     - medium
+     - No slice is cut: single-slice devices and each tail's seventh slice stay whole at the array's centre.
+     - Extracted fingers are all whole slices. Row ``gm_ratio`` of the OTA3 configuration (extracted, alone): 0.999 to 1.004 over the five corners (limits 0.95 to 1.05).
+   * - R25
+     - The decoder's flow can pass its slack rows without timing anything.
+     - medium
+     - For the flow, which is not built yet: a virtual clock with input and output delays.
+     - Not built yet (signoff/pending, flow rows).

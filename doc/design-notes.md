@@ -85,3 +85,108 @@ the schematic (ngspice, kit models) unless a note says otherwise.
   are written `ac_n{$n}.txt`. A `.meas` in the netlist is not a vector that
   the control section can use: measures stand in the control section. Each
   `.noise` makes two plots, the spectra in the first.
+
+## Second stage: corners, mismatch and the drawn OTA3
+
+Figures below are from `signoff sim` runs of single benches made while
+designing (schematic unless a note says extracted). The sign-off figures are
+in the README.
+
+### n conveyor and THD (R10, R11)
+
+- **Attempt 1, the first circuit.** THD −41.3 dB at ff_hot and −36.6 dB in
+  mismatch sample 7 (ff_hot, n = 4). Cause: v(n) carried a second harmonic
+  at −14 dB from the class-A output swinging 4 ± 2 µA on ng, and an 11.5 mV
+  threshold mismatch between the output copies xno0 and xno1 made up to 2% of
+  second harmonic in the z and zc copies, which sat at the edge of triode
+  under their vbn cascodes. OTA3's own offset moved THD by less than 1 dB.
+- **Attempt 2, longer output devices without the vbn cascode.** Nominal
+  −45.3 dB, sample 7 still −36.6 dB. Larger gates (4u by 2u, 2u by 2u) were
+  worse, since the extra capacitance on ng doubled v(n).
+- **Attempt 3, wider vbnc cascodes (8u).** Sample 7 −43.2 dB. Making the p
+  conveyor's output long as well cost phase margin (48.8° at ff_hot) and was
+  reverted.
+- **Attempt 4, 15 kΩ source degeneration with 2u copies.** Every sample of
+  the 10-sample ff_hot run met (worst −43.76 dB, sample 6, n = 4), but ng
+  rose to 0.50 V at ss_cold and THD fell to −32.7 dB there (−37.8 dB at
+  ss_hot).
+- **Attempt 5, the committed design.** 10 kΩ of rppd in each output copy's
+  source, w = 3u, 0.15 pF compensation. THD −45.4 dB or better at the five
+  corners and phase margin 55.8° or more. Its own 10-sample ff_hot run was not
+  made outside CI; row thd_mc judges it in the sign-off run.
+- **outmirror.** Four slices at zc raised ibp's second harmonic from about 4
+  to 13 nA at ff_hot, n = 4 (zc's capacitance times the diode's nonlinear
+  Vsg). The zc diode and its copy are one slice each.
+- **Still unexplained.** About 10 nA of second harmonic from threshold
+  mismatch between the output copies stays with degeneration. It is the
+  largest remaining term under mismatch. The lowpass output (no row) reads
+  as poor as −35.9 dB under mismatch at ff_hot.
+
+### Power-on hold (R12, R21)
+
+- **The timer fails a slow ramp.** With a 200 µs ramp at tt, the old timer
+  released the hold at 0.296 V against a bias-alive level of 0.688 V, a margin
+  of −392 mV (startup_slow bench run by hand on the old bias). The hold is now
+  released by a level detector (a copy of the pMOS reference with a 0.3 V
+  drop, compared with a threshold from ibias) followed by a delay of about
+  30 µs.
+- **Hold dropped at 0.34 V in the slow ramp.** vbn_r came up before the reset
+  could hold the delay node. Fix: the delay's sink is switched by the
+  detector's output.
+- **The whole filter's operating point failed and fell back to a transient
+  op with the hold high.** Gmin stepping starts with no current anywhere,
+  which read as not ready. Fix: the comparator reads ready with no current,
+  and the hysteresis acts through hold.
+- **'Timestep too small' at the flip and at the release.** Fixes: the fast
+  feedback loop was removed, the release edges were slowed, and 100 kΩ sits
+  before the vbn switch. The slow bench takes 20 ns steps at most (50 ns
+  stopped at ff_cold, 100 ns at ss_cold).
+
+### Headroom (R13)
+
+`make headroom` prints vds − vdsat of every current source and cascode at
+n = 4 and the five corners. The negatives left, in mV (tt, ss_cold, ss_hot,
+ff_cold, ff_hot), are these.
+
+| devices | worst figures | state |
+|---|---|---|
+| PU sources (bias, cdu tails and sources, ota3 tails) | −33, −14, −38, −31, −53 | kept: each copy's vds is within 2 mV of the reference's, so the copies match, and the PUC cascode keeps the output resistance |
+| NU sources (bias, outmirror) | −28 worst (xmn0, ff_hot) | kept for the same reason; copies within 26 mV of the reference |
+| bias reference cascode xmnc0 | −12 at ff_hot | open |
+| cdu p conveyor low cascodes xpoc | −34, −5, −53, −20, −66 | open: raising vbnc pushes xmnc0 and OTA3's xdzc and xdmc further in; a separate gate line is the proposed fix |
+| OTA3 xdzc, xdmc | −33 at ff_hot | open, as above |
+| hold detector canary | to −139 at ss_hot | by design: it needs more supply than any bias branch |
+
+The n conveyor's vbn low cascodes are gone (attempt 2 above).
+
+### OTA3 drawn
+
+- **Supply ripple into xp.** The first extraction passed 7.2 and 48 nA to xp
+  per 10 mV on vdd (n = 1 and 4) against 2.5 and 8.7 nA on the schematic.
+  Cause: the long pm wire, copied four times into xp, and coupling into xp.
+  Fix: the pMOS mirror kept at the array's centre, and only vss and vdd
+  tracks beside xp and pm (5.1 and 23.9 nA).
+- **Phase lag at xp into X.** −1.51° at 1.1 MHz, tt, n = 1 against +0.05° on
+  the schematic, from coupling between dense Metal3 tracks (50 to 200 fF on
+  dz, dm, pm and dz1). A 0.7 µm track pitch brings it to −1.12° at a 36%
+  larger area. Open: a larger phase-lead capacitor or shorter dz and dm
+  trunks.
+- **LU.a after the wider pitch.** The middle of the long centre rows lost its
+  well tie. Fix: ties at both ends and in the middle.
+- **Single slices (R24).** No slice is cut: devices of one slice (xn2, xn3,
+  xpm, xp2 and their cascodes, and each tail's seventh slice) stay whole at
+  the centre.
+- **'Timestep too small' in the slow ramp at ss_hot, once OTA3 was
+  extracted.** The sign-off run stopped at 203 µs, at the hold's release,
+  on node ibias, with 20 ns steps. More Newton iterations (itl4 = 100) did not
+  help. With 10 ns steps a single run at ss_hot met all four slow-ramp rows
+  (release margin 307 mV, wells 98 mV, settling 6.0 µs). The bench now takes
+  10 ns steps at most.
+
+### Sign-off figures of this stage
+
+The README's results table is from one `signoff run signoff/coaxtune.toml`
+on the merged design, with OTA3 extracted. THD meets its row with 6.1 dB of
+margin at the worst corner (−46.1 dB, ff_hot), and the mismatch row with
+0.2 dB (−40.2 dB, ff_hot sample 4), short of the 3 dB aim. `make crossings`
+is built but has not been run on this design; it stands in signoff/pending.
