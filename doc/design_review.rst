@@ -91,7 +91,7 @@ fix or the reason for none, and the test or run with its result.
      - The power-on hold does not assert for a slow supply ramp: it releases at 0.31 to 0.43 V.
      - high
      - The hold is released by a supply and bias level detector followed by a delay of about 30 µs.
-     - ``startup`` (10 µs ramp, locked rows) and ``startup_slow`` (200 µs ramp, project rows) at every corner: 10 µs ramp, settling 29.0 µs at tt and 31.8 µs at worst, wells 280 mV at worst. 200 µs ramp, release margin 309 mV at tt and 278 mV at worst, wells 252 mV at worst. In the sign-off run the slow ramp stopped at ss_hot with 'timestep too small'; with 10 ns steps a single run there met all four rows (margin 307 mV).
+     - ``startup`` (10 µs ramp, locked rows) and ``startup_slow`` (200 µs ramp, project rows) at every corner: 10 µs ramp, settling 29.0 µs at tt and 31.8 µs at worst, wells 280 mV at worst. 200 µs ramp, release margin 309 mV at tt and 278 mV at worst, wells 252 mV at worst. The slow ramp first stopped at ss_hot with 'timestep too small'. With 10 ns steps the clean-clone CI run met all four slow-ramp rows at the five corners (margin 307 mV at ss_hot).
    * - R13
      - Saturation claims in the cells do not hold at every corner.
      - medium
@@ -136,7 +136,7 @@ fix or the reason for none, and the test or run with its result.
      - The slow-ramp case cannot fail: settling and wells are met even with the broken timer.
      - high
      - startup_slow prints the supply level at which the hold releases less the level at which the bias is alive; row release_slow holds it at 0 or more.
-     - The old timer by hand (tt, startup_slow on the first circuit's bias): release 0.296 V, alive 0.688 V, margin −392 mV, failing the row. Sign-off: release_slow 278 to 321 mV at the corners that ran (see R12).
+     - The old timer by hand (tt, startup_slow on the first circuit's bias): release 0.296 V, alive 0.688 V, margin −392 mV, failing the row. Sign-off: release_slow 278 to 321 mV over the five corners in the clean-clone CI run.
    * - R22
      - A command bench can simulate the schematic in place of the extraction.
      - medium

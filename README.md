@@ -54,16 +54,16 @@ power-on hold releases less the supply at which the bias is alive.
 
 | row | limit | tt | worst of the four extreme corners | source |
 |---|---|---|---|---|
-| hold release margin, 200 µs ramp | ≥ 0 mV | 309 mV | 278 mV (ff_hot) | startup_slow, same run (see below) |
-| well forward bias, 200 µs ramp | ≤ 400 mV | 104 mV | 252 mV (ss_cold) | startup_slow, same run |
-| settling after the 200 µs ramp | ≤ 100 µs | 3.6 µs | 10.1 µs (ss_cold) | startup_slow, same run |
+| hold release margin, 200 µs ramp | ≥ 0 mV | 309 mV | 278 mV (ff_hot) | startup_slow, clean-clone CI run |
+| well forward bias, 200 µs ramp | ≤ 400 mV | 104 mV | 252 mV (ss_cold) | startup_slow, clean-clone CI run |
+| settling after the 200 µs ramp | ≤ 100 µs | 3.6 µs | 10.1 µs (ss_cold) | startup_slow, clean-clone CI run |
 | OTA3 gm at n = 1, extracted, alone | 18.4 to 35.4 µS | 26.30 µS | 23.28 (ss_hot) to 29.49 µS (ff_cold) | `signoff run signoff/ota3.toml` |
 | OTA3 gm(4)/(4·gm(1)), extracted, alone | 0.95 to 1.05 | 1.000 | 0.999 to 1.003 | the same run |
 | OTA3 area, DRC errors, LVS | | 27 811 µm², 0 errors, match (all five corners pass) | | the same run |
 
 Still open, and listed in `signoff/pending`: the model and its agreement row,
 the band-select RTL with its bench and OpenROAD flow, the faults of those
-stages, the crossings runs and the datasheet. In that run the slow-ramp bench stopped at ss_hot with 'timestep too small' at the release. Its steps are now 10 ns at most, with which a single `signoff sim` run at ss_hot met all four of its rows (margin 307 mV, wells 98 mV, settling 6.0 µs). The other corners' slow-ramp figures are from 20 ns steps. The 1% supply-ripple
+stages, the crossings runs and the datasheet. In that run the slow-ramp bench stopped at ss_hot with 'timestep too small' at the release. Its steps are now 10 ns at most, and its figures above are from the clean-clone CI run of `.ci/run`, where all five corners met its four rows (ss_hot: margin 307 mV, wells 98 mV, settling 6.0 µs). The 1% supply-ripple
 stretch is missed in most states (1.87% at worst, ff_cold), worse than the
 schematic OTA3's 1.18% because of the drawn OTA3's wiring. THD under mismatch
 meets its row with 0.2 dB to spare, short of the 3 dB that was aimed at; the
@@ -97,7 +97,7 @@ OTA3, and holds each figure to the locked limits. Only its last line
 failed stands in `signoff/pending`. `.ci/run` installs what the tests use and
 runs `make test`.
 
-@@CITIME@@
+`make test` took 1408 s (23.5 minutes) in one clean-clone run of `.ci/run` on 8 cores, with `SIGNOFF OPEN` for coaxtune and `SIGNOFF PASS` for ota3.
 
 ## Layout of the repository
 

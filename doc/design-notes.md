@@ -181,7 +181,8 @@ The n conveyor's vbn low cascodes are gone (attempt 2 above).
   on node ibias, with 20 ns steps. More Newton iterations (itl4 = 100) did not
   help. With 10 ns steps a single run at ss_hot met all four slow-ramp rows
   (release margin 307 mV, wells 98 mV, settling 6.0 µs). The bench now takes
-  10 ns steps at most.
+  10 ns steps at most, and the clean-clone CI run met its four rows at all
+  five corners.
 
 ### Sign-off figures of this stage
 
