@@ -56,9 +56,10 @@ xmm dm vgb cs vmid sg13_lv_pmos w=24u l=0.5u ng=4
 xms vss vgb cs z sg13_lv_pmos w=6u l=0.5u ng=2
 
 *** nMOS loads: low-voltage cascode diodes.  Slice 0.5u x 1u per 1.5 uA:
-* dense enough that Vgs(dz)+Vgs(dzc)-vbnc keeps dzc near saturation up to
-* ff 85 C, small enough for a dz/dm pole near 400 MHz; l=1u for matching
-* and 230 kOhm per 6 uA.  Cascode slice 1u x 0.5u: cascode gain about 22,
+* dense enough that Vgs(dz)+Vgs(dzc)-vbnc keeps dzc saturated up to
+* ff -20 C (33 mV into triode at ff 85 C, make headroom; the extracted
+* gm ratio there is still 1.003), small enough for a dz/dm pole near
+* 400 MHz; l=1u for matching and 230 kOhm per 6 uA.  Cascode slice 1u x 0.5u: cascode gain about 22,
 * and its source node stays fast (a 2u cascode added 0.5 deg at 2.2 MHz
 * at 85 C).  Every copy is whole slices, so the ratios are exact.
 xdz dz1 dz vss vss sg13_lv_nmos w=2u l=1u ng=4

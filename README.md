@@ -72,7 +72,7 @@ design notes record the attempts. The drawn OTA3 lowered f0(1) at tt from
 
 ![Bandpass responses at tt](doc/plots/bandpass.png)
 
-The plot is from `make sim` (schematic, tt, benches ac and steps run by hand).
+The plot is from `make sim` on the committed design: the schematic, OTA3 included (not its extraction), at tt, with the benches ac and steps run by hand. It gives f0(1) = 1.101 MHz, where the sign-off run with OTA3 extracted gives 1.079 MHz.
 
 ## Use
 

@@ -155,9 +155,14 @@ ff_cold, ff_hot), are these.
 | bias reference cascode xmnc0 | −12 at ff_hot | open |
 | cdu p conveyor low cascodes xpoc | −34, −5, −53, −20, −66 | open: raising vbnc pushes xmnc0 and OTA3's xdzc and xdmc further in; a separate gate line is the proposed fix |
 | OTA3 xdzc, xdmc | −33 at ff_hot | open, as above |
+| cdu p conveyor mirror xpma, xpmb and output xpo | −25 to −34 at every corner | open |
+| cdu n conveyor mirror low cascode xnmac | −91 at ff_hot, −17 at ss_hot | open: stage-1 gain drops there |
+| cdu n conveyor mirror xnma | −7 at ff_hot, within 8 mV of saturation elsewhere | open |
 | hold detector canary | to −139 at ss_hot | by design: it needs more supply than any bias branch |
 
-The n conveyor's vbn low cascodes are gone (attempt 2 above).
+The vbn low cascodes under the n conveyor's output copies are gone (attempt 2
+above); the ones under its mirror stay. The figures are from `make headroom`
+on the committed design (schematic OTA3 in that deck).
 
 ### OTA3 drawn
 
