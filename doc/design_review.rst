@@ -56,7 +56,7 @@ fix or the reason for none, and the test or run with its result.
      - The conveyors' current cannot buy a low \|Zin\| at 3·f0max.
      - medium
      - R1 60 kΩ; indirect Miller compensation; \|Zin(n)\| ≤ 5% of R1 to 3·f0max.
-     - Block run ``cdu_zin`` at tt on the first circuit: \|Zin(n)\| 1704 Ω at 9 MHz. Not rerun on the repaired n conveyor; ``make crossings`` carries it and was not run.
+     - Block run ``cdu_zin`` at the five corners on the repaired n conveyor: \|Zin(n)\| at 9 MHz 3.5 kΩ at tt, 4.6 kΩ at ss_hot, over the 3 kΩ budget (2.6 kΩ or less at 3.3 MHz); \|Zin(p)\| 851 Ω at most. ``make crossings``: up to 4.9 kΩ. Not mended; rows sel met with 2.1 dB to spare.
    * - R6
      - Start-up forward-biases the wells (0.5 to 0.7 V).
      - high

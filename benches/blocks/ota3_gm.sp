@@ -11,8 +11,7 @@
 *   gmx_nK, phx_nK_deg  the same into X (current into R1 and C1)
 *   gout_nK_us, cout_nK_ff  xp's output admittance at f0 (real, imag/w)
 *   ilp_gain_nK |ilp/i_out(xp)| at f0 (ilp = 8 uA - I_LP, so the sign is -)
-* and gm_per_id = gm_n1 over the drain current of one bulk-driven device of
-* unit 1 (gmb/Id of the pair device, 1/V); ratio_gm4 = gm_n4/(4*gm_n1);
+* and ratio_gm4 = gm_n4/(4*gm_n1);
 * idd_ota3_n4_ua, idd_outmirror_ua: supply currents.
 .param vdd=1.2
 .options method=gear reltol=1e-4
@@ -61,8 +60,6 @@ op
 set vddv = $&v(vdd)
 let idd_outmirror_ua = 1e6*i(vdm)
 print idd_outmirror_ua
-let idn = abs(@n.xo.xu1.xmz.nsg13_lv_pmos[ids])
-set idns = $&idn
 * ---- n = 1, f0 = 1.1meg
 ac lin 1 1.1meg 1.1meg
 let gm_n1 = 1e6*mag(i(vxp))
@@ -175,8 +172,6 @@ alter vxp acmag=0
 alter vzac acmag=1
 alter rsh resistance=1e-3
 let ratio_gm4 = $gm4s/(4*$gm1s)
-let gm_per_id = 1e-6*$gm1s/$idns
 print ratio_gm4
-print gm_per_id
 .endc
 .end

@@ -63,7 +63,8 @@ power-on hold releases less the supply at which the bias is alive.
 
 Still open, and listed in `signoff/pending`: the model and its agreement row,
 the band-select RTL with its bench and OpenROAD flow, the faults of those
-stages, the crossings runs and the datasheet. In that run the slow-ramp bench stopped at ss_hot with 'timestep too small' at the release. Its steps are now 10 ns at most, and its figures above are from the clean-clone CI run of `.ci/run`, where all five corners met its four rows (ss_hot: margin 307 mV, wells 98 mV, settling 6.0 µs). The 1% supply-ripple
+stages and the datasheet. `make crossings` ran once on this design, and every
+locked row holds at its six crossings (the design notes give the table). In that run the slow-ramp bench stopped at ss_hot with 'timestep too small' at the release. Its steps are now 10 ns at most, and its figures above are from the clean-clone CI run of `.ci/run`, where all five corners met its four rows (ss_hot: margin 307 mV, wells 98 mV, settling 6.0 µs). The 1% supply-ripple
 stretch is missed in most states (1.87% at worst, ff_cold), worse than the
 schematic OTA3's 1.18% because of the drawn OTA3's wiring. THD under mismatch
 meets its row with 0.2 dB to spare, short of the 3 dB that was aimed at; the
