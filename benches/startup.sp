@@ -18,7 +18,7 @@ foreach n 4 1
     alter @vs1[pwl] = [ 0 0 1 0 ]
     alter @vs0[pwl] = [ 0 0 1 0 ]
   end
-  tran 5n 200u 0 5n uic
+  tran 10n 200u 0 10n uic
   let vm = v(xdut.xcore.vmid)
   let ib = i(vmbp)
   let il = i(vmlp)

@@ -189,6 +189,13 @@ on the committed design (schematic OTA3 in that deck).
   10 ns steps at most, and the clean-clone CI run met its four rows at all
   five corners.
 
+- **The 10 µs startup bench took 10 minutes a corner.** Its steps were held
+  to 5 ns since the old timer's release stopped at ff_cold. With the level
+  detector, 10 ns steps give the same figures within 0.3 mV and 0.01 µs at
+  the five corners (wells 280.7 mV at ss_cold, settling 31.8 µs at ss_hot,
+  `signoff sim ... startup`, OTA3 extracted) in 4 minutes a corner. The bench
+  now takes 10 ns steps.
+
 ### Sign-off figures of this stage
 
 The README's results table is from one `signoff run signoff/coaxtune.toml`
