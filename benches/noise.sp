@@ -1,13 +1,17 @@
-* noise: .noise of the bandpass output at each state's f0, referred to the
-* Norton source's current (in_pa_rthz, pA/rtHz). The output current is read
-* through a 1 V/A current-controlled source in the bench. This is an estimate
-* from .noise, as ngspice's devices are silent in transient.
+*-------------------------------------------------------------------------------
+* noise.sp  input-referred noise at each state's f0
+*-------------------------------------------------------------------------------
+* An estimate from .noise: ngspice's devices are silent in transient.
 .include fixture.spice
-xdut vdd vss ibias iin nsel1 nsel0 ibp ilp coaxtune
-hbp hbp 0 vmbp 1
-isrc vref iin dc 0 ac 1
-vs1 s1 0 dc 0
-vs0 s0 0 dc 0
+xdut  vdd   vss  ibias iin nsel1 nsel0 ibp ilp coaxtune
+* ibp as a voltage, 1 V/A
+hbp   hbp   0    vmbp 1
+* referred to the Norton source's current
+isrc  vref  iin  dc 0 ac 1
+vs1   s1    0    dc 0
+vs0   s0    0    dc 0
+
+*---- per state: f0 by AC, then .noise there -----------------------------------
 .control
 op
 let vtop = v(vdd)

@@ -1,27 +1,25 @@
-* stab: each local amplifier loop broken in place in the whole filter, at
-* n = 1 and n = 4 (nsel 00 and 11), by a probe at the pins where
-* coaxtune_core brings the loop out (Tian's two injections: a series voltage
-* source, then a current into the driver side):
-*   p   p conveyor, output stage and source (iin) | input well (pb)
-*   n   n conveyor, output stage and R1 (n)       | input well (nb)
-*   vgb bias replica, amplifier output (vga)      | replica and BD gates (vgb)
-* OTA3 and the output mirror close no loop of their own. The resonator
-* X -> R1 -> n -> z -> OTA3 -> X is not an OTA loop: the gain and selectivity
-* rows judge it. coaxtune.measure stab prints one pm_deg for each loop.
+*-------------------------------------------------------------------------------
+* stab.sp  phase margin of each local loop, n = 1 and 4
+*-------------------------------------------------------------------------------
+* Tian's probe cuts each loop where coaxtune_core brings it out; the
+* resonator is no OTA loop, and the gain and selectivity rows judge it.
 .include fixture.spice
-xdut vdd vss ibias iin nsel1 nsel0 ibp ilp pbx n nbx vga vgbx coaxtune_core
-isrc vref iin dc 0
-vs1 s1 0 dc 0
-vs0 s0 0 dc 0
-* probes: vtp_L from the driver side (-) to the load side (+), itp_L into
-* the driver side; all zero at DC, one of them on in each AC run
-vtp_p pbx iin dc 0 ac 0
-itp_p 0 iin dc 0 ac 0
-vtp_n nbx n dc 0 ac 0
-itp_n 0 n dc 0 ac 0
-vtp_vgb vgbx vga dc 0 ac 0
-itp_vgb 0 vga dc 0 ac 0
+xdut  vdd   vss  ibias iin nsel1 nsel0 ibp ilp pbx n nbx vga vgbx coaxtune_core
+isrc  vref  iin  dc 0
+vs1   s1    0    dc 0
+vs0   s0    0    dc 0
 
+*---- probes -------------------------------------------------------------------
+* vtp from the driver side (-) to the load side (+), itp into the driver
+* all zero at DC, one on in each AC run
+vtp_p    pbx   iin  dc  0  ac  0
+itp_p    0     iin  dc  0  ac  0
+vtp_n    nbx   n    dc  0  ac  0
+itp_n    0     n    dc  0  ac  0
+vtp_vgb  vgbx  vga  dc  0  ac  0
+itp_vgb  0     vga  dc  0  ac  0
+
+*---- per state and loop: voltage, then current injection ----------------------
 .control
 set wr_singlescale
 set wr_vecnames
@@ -31,6 +29,7 @@ set vhi = $&vtop
 echo "loop" > stab_loops.txt
 foreach n 1 4
   .include state.ctl
+  * p conveyor, n conveyor, bias replica
   foreach k 1 2 3
     if $k = 1
       set loop = p
@@ -56,8 +55,8 @@ foreach n 1 4
     let vl_im = imag(v($ld))
     wrdata stab_{$loop}_n{$n}_v.txt vd_re vd_im vl_re vl_im
     alter @vtp_{$loop}[acmag] = 0
-    * current injection: forward = from the driver side through vtp to the
-    * load side; return = from the driver into the junction = forward - 1
+    * current injection: forward from the driver side through vtp to the
+    * load side; return from the driver into the junction, forward - 1
     alter @itp_{$loop}[acmag] = 1
     ac dec 40 100 10g
     let if_re = real(-i(vtp_{$loop}))

@@ -1,24 +1,29 @@
-* startup: vdd ramps 0 -> vdd in 10 us with ibias and the Norton source's
-* return node following; the select pins follow the supply (n = 4, then a
-* second run at n = 1). settle_us: from the ramp's end until vmid and both
-* output currents stay within 1% of their final values (at 200 us);
-* well_fwd_mv: the largest forward bias of any bulk-driven pMOS source or
-* drain over its own well, through the ramp and the settling.
+*-------------------------------------------------------------------------------
+* startup.sp  10 us supply ramp: settling and well bias
+*-------------------------------------------------------------------------------
+* settle_us counts from the ramp's end until vmid and both outputs stay
+* within 1% of their values at 200 us.
 .include fixture.spice
+* ibias and vref follow the ramp
 .param vstart=0 tramp=10u
-xdut vdd vss ibias iin nsel1 nsel0 ibp ilp coaxtune
-isrc vref iin dc 0
-vs1 s1 0 dc {vdd} pwl(0 0 {tramp} {vdd})
-vs0 s0 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+xdut  vdd   vss  ibias iin nsel1 nsel0 ibp ilp coaxtune
+isrc  vref  iin  dc 0
+* selects follow the supply: n = 4
+vs1   s1    0    dc {vdd} pwl(0 0 {tramp} {vdd})
+vs0   s0    0    dc {vdd} pwl(0 0 {tramp} {vdd})
+
+*---- n = 4, then n = 1 --------------------------------------------------------
 .control
 save i(vmbp) i(vmlp) v(xdut.xcore.vmid)
 .include wells_save.ctl
 foreach n 4 1
+  * second run: selects held low
   if $n = 1
     alter @vs1[pwl] = [ 0 0 1 0 ]
     alter @vs0[pwl] = [ 0 0 1 0 ]
   end
   tran 10n 200u 0 10n uic
+  * settling: within 1% of the final value
   let vm = v(xdut.xcore.vmid)
   let ib = i(vmbp)
   let il = i(vmlp)
@@ -34,6 +39,7 @@ foreach n 4 1
   end
   echo settle_us_n$n = $&settle_us
   print settle_us
+  * well bias through the ramp and the settling
   .include wells_fwd.ctl
 end
 .endc

@@ -1,6 +1,7 @@
-* state.ctl: control lines that set the select pins' static levels for state
-* $n (n = 1 + 2 nsel1 + nsel0), from the shell variable vhi (the supply's
-* level). Included inside the per-state loops of ac, noise, steps and thd.
+*-------------------------------------------------------------------------------
+* state.ctl  static select levels for state $n
+*-------------------------------------------------------------------------------
+* n = 1 + 2 nsel1 + nsel0; vhi holds the supply's level
   if $n = 1
     alter vs1 dc = 0
     alter vs0 dc = 0

@@ -1,10 +1,15 @@
-* supply: mean vdd current at n=4 (nsel 11), from a transient, ibias's 10 uA
-* included (it is sourced from vdd). No signal; 40 us, mean over the last 20.
+*-------------------------------------------------------------------------------
+* supply.sp  mean supply current at n = 4
+*-------------------------------------------------------------------------------
+* ibias's 10 uA is sourced from vdd, so idd_ua counts it.
 .include fixture.spice
-xdut vdd vss ibias iin nsel1 nsel0 ibp ilp coaxtune
-isrc vref iin dc 0
-vs1 s1 0 dc {vdd}
-vs0 s0 0 dc {vdd}
+xdut  vdd   vss  ibias iin nsel1 nsel0 ibp ilp coaxtune
+* no signal; nsel 11
+isrc  vref  iin  dc 0
+vs1   s1    0    dc {vdd}
+vs0   s0    0    dc {vdd}
+
+*---- 40 us transient, mean over the last 20 us --------------------------------
 .control
 save i(vsup)
 tran 10n 40u

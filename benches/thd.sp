@@ -1,37 +1,43 @@
-* thd: the whole circuit in one transient while the select pins step n from
-* 1 to 4 (nsel 00, 01, 10, 11) through kit buffers, 20 us a state. An AC in
-* the same deck finds each state's f0; each state then gets one 2 uA-peak
-* tone at its f0 from the Norton source, on from 3 us into the state for
-* whole cycles. coaxtune.measure thd takes the THD of ibp (2nd to 5th
-* harmonic, single-frequency DFTs over 8 us of whole cycles from 9 us into
-* each state) and, with no row, of ilp (thd_lp_db). The deck itself prints
-* well_fwd_mv: the largest forward bias of any bulk-driven pMOS source or
-* drain over its own well in the run.
+*-------------------------------------------------------------------------------
+* thd.sp  THD at each state's f0, 2 uA peak, n stepped
+*-------------------------------------------------------------------------------
+* One transient steps n through kit buffers, 20 us a state; an AC in the
+* same deck puts each state's tone at its own f0.
 .include fixture.spice
-xdut vdd vss ibias iin nsel1 nsel0 ibp ilp coaxtune
-hbp hbp 0 vmbp 1
+xdut  vdd  vss  ibias iin nsel1 nsel0 ibp ilp coaxtune
+* ibp as a voltage, 1 V/A
+hbp   hbp  0    vmbp 1
+* fa_k and na_k are placeholders: the control section sets them per state
 .param tstate=20u ton=3u amp=2u
 .param fa1=1.1meg fa2=1.5meg fa3=1.9meg fa4=2.2meg
 .param na1=17 na2=24 na3=30 na4=35
-* AC stimulus for the f0 search; off in the transient
-isrc vref iin dc 0 ac 1
-* select levels: a dc part the control section sets for the AC runs, in
-* series with the transient sequence (1 ns edges into the buffers)
-vs1 s1 s1t dc 0
-vs0 s0 s0t dc 0
-vs1t s1t 0 pwl(0 0 {2*tstate} 0 {2*tstate+1n} {vdd} 1 {vdd})
-vs0t s0t 0 pwl(0 0 {tstate} 0 {tstate+1n} {vdd} {2*tstate} {vdd} {2*tstate+1n} 0 {3*tstate} 0 {3*tstate+1n} {vdd} 1 {vdd})
-* per state k: a tone at f0 from ton into the state, cancelled after na_k
-* whole cycles by an equal tone of opposite sign
-i1a vref iin sin(0 {amp} {fa1} {0*tstate+ton})
-i1b vref iin sin(0 {-amp} {fa1} {0*tstate+ton+na1/fa1})
-i2a vref iin sin(0 {amp} {fa2} {1*tstate+ton})
-i2b vref iin sin(0 {-amp} {fa2} {1*tstate+ton+na2/fa2})
-i3a vref iin sin(0 {amp} {fa3} {2*tstate+ton})
-i3b vref iin sin(0 {-amp} {fa3} {2*tstate+ton+na3/fa3})
-i4a vref iin sin(0 {amp} {fa4} {3*tstate+ton})
-i4b vref iin sin(0 {-amp} {fa4} {3*tstate+ton+na4/fa4})
 
+*---- stimulus -----------------------------------------------------------------
+* AC stimulus for the f0 search; off in the transient
+isrc  vref  iin  dc 0 ac 1
+
+*---- select levels ------------------------------------------------------------
+* dc part for the AC runs, in series with the transient sequence
+* 1 ns edges into the buffers
+vs1   s1   s1t  dc 0
+vs0   s0   s0t  dc 0
+vs1t  s1t  0    pwl(0 0 {2*tstate} 0 {2*tstate+1n} {vdd} 1 {vdd})
+vs0t  s0t  0    pwl(0 0 {tstate} 0 {tstate+1n} {vdd} {2*tstate} {vdd} {2*tstate+1n} 0 {3*tstate} 0 {3*tstate+1n} {vdd} 1 {vdd})
+
+*---- tones --------------------------------------------------------------------
+* per state k: f0 from ton into the state
+* Each tone ends after na_k whole cycles, cancelled by an equal tone of
+* opposite sign.
+i1a  vref  iin  sin(0 {amp} {fa1} {0*tstate+ton})
+i1b  vref  iin  sin(0 {-amp} {fa1} {0*tstate+ton+na1/fa1})
+i2a  vref  iin  sin(0 {amp} {fa2} {1*tstate+ton})
+i2b  vref  iin  sin(0 {-amp} {fa2} {1*tstate+ton+na2/fa2})
+i3a  vref  iin  sin(0 {amp} {fa3} {2*tstate+ton})
+i3b  vref  iin  sin(0 {-amp} {fa3} {2*tstate+ton+na3/fa3})
+i4a  vref  iin  sin(0 {amp} {fa4} {3*tstate+ton})
+i4b  vref  iin  sin(0 {-amp} {fa4} {3*tstate+ton+na4/fa4})
+
+*---- f0 per state by AC, then one transient -----------------------------------
 .control
 set wr_singlescale
 set wr_vecnames
@@ -40,10 +46,9 @@ save v(vdd) v(hbp) i(vmbp) i(vmlp)
 op
 let vtop = v(vdd)
 set vhi = $&vtop
-* (the times below restate tstate = 20u and ton = 3u of the .param line)
-* per state: static selects, AC for f0, then the state's tone window: tone
-* on for 16 us of whole cycles of f0, DFT over 8 us of whole cycles starting
-* 9 us into the state (6 us after the tone starts)
+* the times below restate tstate = 20u and ton = 3u of the .param line
+* tone on for 16 us of whole cycles of f0; DFT over 8 us of whole cycles
+* from 9 us into the state
 echo "n f0 start cycles amp" > thd_windows.txt
 foreach n 1 2 3 4
   .include state.ctl
@@ -61,6 +66,7 @@ tran 2n 80u 0 2n
 let bp = i(vmbp)
 let lp = i(vmlp)
 wrdata thd_tran.txt bp lp
+* well_fwd_mv over the run
 .include wells_fwd.ctl
 .endc
 .end

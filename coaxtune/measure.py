@@ -1,17 +1,7 @@
-"""Measurements on ngspice output: f0, the tuning ratio and the square-root
-law from AC responses; gain, selectivity and THD from transients by
-single-frequency DFTs over whole cycles; phase margin from a loop broken in
-place (Tian's two injections).
-
-Every function refuses input it cannot judge (a missing file, a garbled or
-non-finite number, a window outside the data, a peak at the sweep's edge)
-with MeasureError, so that a bench whose output is broken fails instead of
-printing a figure.
-
-Command line, run by signoff after a deck (post) with the run folder:
-    python3 -m coaxtune.measure ac|steps|thd|stab DIR
-prints 'name = number' lines.
-"""
+#-------------------------------------------------------------------------------
+# measure.py  f0, tuning, gain, selectivity, THD and phase margin
+#-------------------------------------------------------------------------------
+"""python3 -m coaxtune.measure ac|steps|thd|stab DIR  (a bench's post step)"""
 
 import math
 import sys
@@ -21,10 +11,11 @@ import numpy as np
 
 
 class MeasureError(Exception):
-    """The input cannot give a figure."""
+    """The input cannot give a figure: every function raises this rather
+    than print a figure from a missing, garbled or non-finite input."""
 
 
-# ---- reading ngspice's wrdata tables ------------------------------------------
+#---- wrdata tables ------------------------------------------------------------
 
 def load_table(path):
     """Read a table written by ngspice 'wrdata' with wr_vecnames and
@@ -72,7 +63,7 @@ def _is_number(word):
     return True
 
 
-# ---- AC: centre frequency and tuning -------------------------------------------
+#---- AC: centre frequency and tuning ------------------------------------------
 
 def peak_frequency(freq, mag):
     """Frequency of the largest magnitude, refined by a parabola through the
@@ -142,7 +133,7 @@ def magnitude_at(freq, mag, f):
     return float(np.interp(math.log(f), np.log(freq), mag))
 
 
-# ---- transient: single-frequency DFT over whole cycles ---------------------------
+#---- transient: single-frequency DFT over whole cycles ------------------------
 
 def tone(time, signal, f, start, cycles):
     """Complex amplitude (peak) of the component at f over whole cycles from
@@ -183,7 +174,7 @@ def thd_db(time, signal, f, start, cycles, harmonics=5):
     return 10 * math.log10(rest / fundamental ** 2)
 
 
-# ---- loop gain and phase margin ---------------------------------------------------
+#---- loop gain and phase margin -----------------------------------------------
 
 def tian_loop_gain(v_drive, v_load, i_return, i_forward):
     """Loop gain T of a loop broken at one wire, from two AC runs (Middlebrook's
@@ -241,7 +232,7 @@ def worst(values, pick):
     return pick(values)
 
 
-# ---- the benches' post-processing --------------------------------------------------
+#---- the benches' post steps --------------------------------------------------
 
 STATES = (1, 2, 3, 4)
 

@@ -1,14 +1,7 @@
-"""make sim: the whole filter at the typical corner, from the schematic.
-
-Runs the benches ac and steps by hand with ngspice (typical models, 1.2 V,
-27 C) in a build folder, and prints per state f0, Q and the gain at f0 from
-the AC response, the AC selectivity |H(f0)/H(3 f0)|, and the transient gain
-and selectivity of the steps bench, and the THD of the thd bench. Writes
-three plots to doc/plots: bandpass.png (the four bandpass responses),
-steps.png (the steps transient) and thd.png (the harmonics per state).
-
-    python3 -m coaxtune.sim BUILD_FOLDER
-"""
+#-------------------------------------------------------------------------------
+# sim.py  make sim: the whole filter at tt, schematic, by hand
+#-------------------------------------------------------------------------------
+"""python3 -m coaxtune.sim BUILD_FOLDER"""
 
 import math
 import os
@@ -20,6 +13,8 @@ from coaxtune import measure
 
 ROOT = Path(__file__).resolve().parent.parent
 
+
+#---- decks --------------------------------------------------------------------
 
 def run_deck(name, folder, drop=()):
     """Run benches/NAME.sp in folder. Lines that include a file of drop are
@@ -46,6 +41,8 @@ def run_deck(name, folder, drop=()):
     if done.returncode != 0 or errors:
         raise SystemExit(f"ngspice failed on benches/{name}.sp ({'; '.join(errors[:2]) or 'exit code'}): see {log}")
 
+
+#---- table --------------------------------------------------------------------
 
 def main(argv):
     folder = Path(argv[1] if len(argv) > 1 else "build/hand/sim").resolve()
@@ -77,6 +74,8 @@ def main(argv):
     plot_thd(folder, plots / "thd.png")
     return 0
 
+
+#---- plots --------------------------------------------------------------------
 
 def plot(curves, path):
     import matplotlib

@@ -1,12 +1,7 @@
-"""collect.py  the crossings' figures as one table
-
-Reads every run of make crossings (build/crossings/spec/BENCH/CORNER, its
-run.log and post.log) and prints a Markdown table: one row per figure, one
-column per crossing, each figure the worst of what its run printed, marked
-'miss' where it breaks the row or budget it is held to.
-
-    python3 -m crossings.collect build/crossings/spec
-"""
+#-------------------------------------------------------------------------------
+# collect.py  the crossings' figures as one table
+#-------------------------------------------------------------------------------
+"""python3 -m crossings.collect build/crossings/spec"""
 
 import re
 import sys
@@ -14,7 +9,8 @@ from pathlib import Path
 
 from coaxtune.measure import MeasureError, worst
 
-#---- figures and what holds them ------------------------------------------------
+#---- figures and what holds them ----------------------------------------------
+# each the worst its run printed, 'miss' where it breaks what holds it
 # (bench, figure, pick, min, max, what holds it)
 FIGURES = [
     ("bias_op", "vmid_v",        max, None,  None,  ""),
@@ -34,6 +30,7 @@ FIGURES = [
     ("stab",    "pm_deg",        min, 50.0,  None,  "row pm"),
 ]
 
+#---- reading the runs ---------------------------------------------------------
 LINE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s+=\s+(\S+)\s*$")
 
 
@@ -66,6 +63,8 @@ def run_figures(folder):
                 figures.setdefault(name, []).extend(values)
     return figures
 
+
+#---- table --------------------------------------------------------------------
 
 def table(spec, corners):
     head = "| bench | figure | worst | held to | " + " | ".join(corners) + " |"

@@ -1,4 +1,6 @@
-"""test_collect.py  short tests of the crossings' table"""
+#-------------------------------------------------------------------------------
+# test_collect.py  short tests of the crossings' table
+#-------------------------------------------------------------------------------
 
 import pytest
 

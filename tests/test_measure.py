@@ -1,6 +1,6 @@
-"""Short tests of coaxtune.measure: known answers tight enough to catch a
-factor of 2 or a swapped sign, worst-of picks in both orders, and missing or
-garbled input, which must fail."""
+#-------------------------------------------------------------------------------
+# test_measure.py  short tests of coaxtune.measure
+#-------------------------------------------------------------------------------
 
 import math
 from pathlib import Path
@@ -19,7 +19,7 @@ def bandpass(freq, f0, q):
     return np.abs(s * w0 / q / (s * s + s * w0 / q + w0 * w0))
 
 
-# ---- tables -------------------------------------------------------------------
+#---- tables -------------------------------------------------------------------
 
 def test_table_reads_names_and_numbers():
     table = m.load_table(CASES / "table_good.txt")
@@ -45,7 +45,7 @@ def test_missing_column_fails():
         m.column(m.load_table(CASES / "table_good.txt"), "lp")
 
 
-# ---- centre frequency and tuning ---------------------------------------------------
+#---- centre frequency and tuning ----------------------------------------------
 
 @pytest.mark.parametrize("f0,q", [(1.1e6, 1.2), (2.2e6, 2.4), (0.83e6, 0.9)])
 def test_peak_frequency_known_bandpass(f0, q):
@@ -100,7 +100,7 @@ def test_magnitude_at_outside_fails():
         m.magnitude_at([1e6, 2e6], [1, 1], 3e6)
 
 
-# ---- tones, gain, selectivity and THD -------------------------------------------------
+#---- tones, gain, selectivity and THD -----------------------------------------
 
 def uneven_time(stop, points, seed=1):
     rng = np.random.default_rng(seed)
@@ -151,7 +151,7 @@ def test_thd_of_pure_tone_is_refused_only_if_exactly_zero():
         m.thd_db(t, np.zeros_like(t), 1e6, 1e-6, 5)
 
 
-# ---- loop gain and phase margin ------------------------------------------------------
+#---- loop gain and phase margin -----------------------------------------------
 
 def two_pole(freq, a0, p1, p2):
     s = 2j * math.pi * np.asarray(freq)
@@ -234,7 +234,7 @@ def test_worst_both_orders():
         m.worst([1.0, float("nan")], min)
 
 
-# ---- the benches' post-processing on made-up run folders --------------------------------
+#---- the post steps on made-up run folders ------------------------------------
 
 def write(path, names, *columns):
     rows = "\n".join(" ".join(f"{value:.9e}" for value in row) for row in zip(*columns))
@@ -374,7 +374,7 @@ def test_post_stab_refuses_missing_or_repeated_loop(tmp_path, names):
         m.post_stab(tmp_path)
 
 
-# ---- broken input the design review listed (R15) ----------------------------------------
+#---- broken input the design review listed (R15) ------------------------------
 
 def test_table_refuses_duplicate_name(tmp_path):
     path = tmp_path / "t.txt"

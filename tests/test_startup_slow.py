@@ -1,6 +1,6 @@
-"""Short tests of benches/startup_slow.ctl on made-up waveforms: known release
-and alive levels, both orders of the two, chatter, settling, and waveforms
-from which no figure may be taken."""
+#-------------------------------------------------------------------------------
+# test_startup_slow.py  tests of startup_slow.ctl on made-up waveforms
+#-------------------------------------------------------------------------------
 
 import re
 import shutil
@@ -13,7 +13,7 @@ CTL = Path(__file__).resolve().parent.parent / "benches" / "startup_slow.ctl"
 
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
 
-# ---- a deck of ideal sources standing for the filter's nodes ------------------
+#---- ideal sources standing for the filter's nodes ----------------------------
 # the supply ramps 0 -> 1.2 V over 200 us; time in us, one point a 0.5 us step
 
 
@@ -61,8 +61,8 @@ let il     = v(ib)
 
 # hold: up with the supply, released at 160 us (0.96 V)
 HOLD_160 = [(0, 0), (160, 0.96), (160.5, 0), (320, 0)]
-# pMOS share: final 0.05 / 0.1 = 0.5; 90% of it (0.045 at iref_n = 0.05 ...)
-# reached at 100 us (0.6 V): iref_p steps from 0.2 to 1.0 of its share there
+# pMOS share iref_p/iref_n, 0.5 at the end: a fifth of it until 100 us
+# (0.6 V), all of it from there
 ALIVE_100 = [(0, 0), (99.5, 0.2 * 0.5 * 0.0497), (100, 0.5 * 0.05), (200, 0.05), (320, 0.05)]
 
 

@@ -67,3 +67,40 @@ source) | ainm (amplifier input); `cdu` p (output stage) | pb (the p
 conveyor's input well) and n | nb. `cells/coaxtune.spice` holds
 `coaxtune_core`, which brings these pairs out, and `coaxtune`, which joins
 them.
+
+The pairs as `coaxtune_core` brings them out; `coaxtune` joins each pair on
+one net, and its own pins are the datasheet's.
+
+| loop | driver side | load side |
+|---|---|---|
+| p conveyor | iin (its output stage and the source) | pb (its input's well) |
+| n conveyor | n (its output stage and R1) | nb (its input's well) |
+| bias replica | vga (amplifier output) | vgb (replica gate, every BD gate) |
+
+## Pins of `ota3`
+
+OTA3's pins, beside the signs above; vdd, vss, vmid, vgb and the bias lines
+are the shared nets.
+
+| pin | dir | meaning |
+|---|---|---|
+| z | in | bulk of the z-side device of every unit, compared with vmid |
+| xp | out | i_out(xp) = +n·gm·(v(z) − v(vmid)); gm 26.3 µS per unit at tt (23.3 to 29.5 µS over corners); sits near vmid (X) |
+| xm | out | lowpass output at quarter scale, push-pull, zero quiescent; must sit at vdd − 0.35 V or lower (outmirror holds it one pMOS Vsg below vdd) |
+| en1..en3, en1b..en3b | in | unit k+1 on for en_k high and en_kb low (band_select); unit 1 is always on |
+| vbn | in | not used: the nMOS loads are diode-fed, only their cascodes take vbnc |
+
+## Pins of `outmirror`
+
+The output mirror's pins; the bias lines are the shared nets.
+
+| pin | dir | meaning |
+|---|---|---|
+| zc | in | the n conveyor sinks I_Q,bp + In (about 4 µA plus the signal) from zc, which sits one pMOS Vsg below vdd (0.74 V at tt) |
+| xm | in | ota3's quarter-scale lowpass output; a 2 µA NU sink here gives the quiescent, so the diode carries 2 µA − I_LP/4 |
+| ibp | out | the current sunk from zc (1:1), sourced into the next stage's nMOS input mirror |
+| ilp | out | 4 × the xm diode's current = 8 µA − I_LP, sourced into the next stage's nMOS input mirror |
+| vbp | in | not used: the mirrors are diode-fed, vbpc sets their cascodes |
+
+ibp and ilp stay within 1% of their current up to vdd − 0.25 V at tt
+(vdd − 0.23 to vdd − 0.27 V over corners, tightest at 85 °C).
