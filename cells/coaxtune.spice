@@ -17,11 +17,11 @@ xcore  vdd  vss  ibias iin nsel1 nsel0 ibp ilp iin n n vgb vgb coaxtune_core
 *---- coaxtune_core ------------------------------------------------------------
 * local loops brought out for the stab bench
 .subckt coaxtune_core vdd vss ibias iin nsel1 nsel0 ibp ilp pb n nb vga vgb
-xsel   vdd  vss  nsel1 nsel0 en1 en2 en3 en1b en2b en3b band_select
-xbias  vdd  vss  ibias vmid vgb vbp vbpc vbn vbnc x n z vga srep srep bias
-xcdu   vdd  vss  vmid vgb vbp vbpc vbn vbnc iin x n z zc pb nb cdu
-xota   vdd  vss  vmid vgb vbp vbpc vbn vbnc z x xm en1 en2 en3 en1b en2b en3b ota3
-xom    vdd  vss  vbp vbpc vbn vbnc zc xm ibp ilp outmirror
+xsel   vdd vss nsel1 nsel0 en1 en2 en3 en1b en2b en3b band_select
+xbias  vdd vss ibias vmid vgb vbp vbpc vbn vbnc x n z vga srep srep bias
+xcdu   vdd vss vmid vgb vbp vbpc vbn vbnc iin x n z zc pb nb cdu
+xota   vdd vss vmid vgb vbp vbpc vbn vbnc z x xm en1 en2 en3 en1b en2b en3b ota3
+xom    vdd vss vbp vbpc vbn vbnc zc xm ibp ilp outmirror
 
 *---- R1, C1, C2 ---------------------------------------------------------------
 * R1, X to n: 60 kOhm at typical, 233 squares of 1 um

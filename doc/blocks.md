@@ -96,11 +96,8 @@ The output mirror's pins; the bias lines are the shared nets.
 
 | pin | dir | meaning |
 |---|---|---|
-| zc | in | the n conveyor sinks I_Q,bp + In (about 4 µA plus the signal) from zc, which sits one pMOS Vsg below vdd (0.74 V at tt) |
+| zc | in | the n conveyor sinks I_Q,bp + In (about 4 µA plus the signal) from zc, which sits one pMOS Vsg below vdd |
 | xm | in | ota3's quarter-scale lowpass output; a 2 µA NU sink here gives the quiescent, so the diode carries 2 µA − I_LP/4 |
 | ibp | out | the current sunk from zc (1:1), sourced into the next stage's nMOS input mirror |
 | ilp | out | 4 × the xm diode's current = 8 µA − I_LP, sourced into the next stage's nMOS input mirror |
 | vbp | in | not used: the mirrors are diode-fed, vbpc sets their cascodes |
-
-ibp and ilp stay within 1% of their current up to vdd − 0.25 V at tt
-(vdd − 0.23 to vdd − 0.27 V over corners, tightest at 85 °C).
