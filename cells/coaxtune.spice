@@ -39,7 +39,8 @@ xc2  z  vss       cap_cmim  w=42.6u  l=42.6u
 
 *---- estimated loads of the top nets ------------------------------------------
 * z: four z-side BD n-wells (about 18 fF each from the kit's n-well diode)
-* and 30 fF of wire
+* and 30 fF of wire. They stay with OTA3 drawn, because Magic's extraction
+* on this kit carries no n-well junction.
 cwz  z    vss  100f
 * X and n: 30 fF of wire each
 cwx  x    vss  30f

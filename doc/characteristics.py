@@ -1,11 +1,7 @@
-"""characteristics.py  datasheet table from a sign-off run's figures
-
-Reads the values.csv that a signoff run leaves in its spec folder and the
-rows of signoff/coaxtune.toml (locked and own), and writes the datasheet's
-electrical characteristics table between its two marker lines.
-
-    python3 doc/characteristics.py VALUES_CSV "RUN" doc/datasheet.md
-"""
+#-------------------------------------------------------------------------------
+# characteristics.py  datasheet table from a sign-off run
+#-------------------------------------------------------------------------------
+"""python3 doc/characteristics.py VALUES_CSV "RUN" doc/datasheet.md"""
 
 import csv
 import sys

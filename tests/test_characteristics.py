@@ -1,5 +1,6 @@
-"""test_characteristics.py  the datasheet table generator"""
-
+#-------------------------------------------------------------------------------
+# test_characteristics.py  the datasheet table generator
+#-------------------------------------------------------------------------------
 import importlib.util
 from pathlib import Path
 

@@ -1,13 +1,7 @@
-"""headroom.py  vds - vdsat of every analog device at the five corners.
-
-    python3 benches/blocks/headroom.py BUILD_FOLDER
-
-Runs benches/blocks/headroom.sp (the whole filter's operating point at n=4)
-once a corner with ngspice and prints one line a device a corner,
-`headroom CELL.DEVICE CORNER MARGIN_MV`, then a table of all corners.
-The margin is PSP's vsat, vds - vdss (both as magnitudes, pMOS too).
-Devices of l < 0.25 um (switches and logic) are left out.
-"""
+#-------------------------------------------------------------------------------
+# headroom.py  vds - vdsat of current sources and cascodes
+#-------------------------------------------------------------------------------
+"""python3 benches/blocks/headroom.py BUILD_FOLDER"""
 
 import os
 import re
@@ -96,6 +90,7 @@ def run_corner(folder, corner, found):
     if ".endc" not in text:
         raise SystemExit("headroom.sp: no .endc")
     lines = [text[: text.rindex(".endc")]]
+    # PSP's vsat is vds - vdss, both as magnitudes (pMOS too)
     for path, _cell, model, *_rest in found:
         lines.append(f"print @n.{path}.n{model}[vsat]")
     lines += [".endc", ".end", ""]
@@ -125,6 +120,7 @@ def run_corner(folder, corner, found):
 def main(argv):
     folder = Path(argv[1] if len(argv) > 1 else "build/hand/headroom").resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    # switches and logic (l < 0.25 um) left out
     found = [d for d in devices(read_subckts(CELLS)) if d[6] >= 0.25e-6]
     if not found:
         raise SystemExit("no devices found in cells/")
