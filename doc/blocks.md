@@ -4,7 +4,7 @@ The conventions every cell in `cells/` keeps, so that the blocks fit the top
 level `cells/coaxtune.spice`. Sizes and their reasons stand beside the devices
 in each cell file; this page holds only what crosses a block's edge.
 
-## Supplies and shared nets
+## 1. Supplies and shared nets
 
 | net | meaning |
 |---|---|
@@ -14,7 +14,7 @@ in each cell file; this page holds only what crosses a block's edge.
 | vbp, vbpc | gate and cascode gate of pMOS current sources |
 | vbn, vbnc | gate and cascode gate of nMOS current sinks |
 
-## Unit devices (copy the geometry; scale by ng or by repeated devices)
+## 2. Unit devices (copy the geometry; scale by ng or by repeated devices)
 
 - PU, pMOS current unit: `sg13_lv_pmos w=2u l=2u`, source at vdd, gate vbp:
   2 µA. Its cascode PUC: `sg13_lv_pmos w=2u l=0.5u`, gate vbpc.
@@ -26,7 +26,7 @@ in each cell file; this page holds only what crosses a block's edge.
   its source 100 mV (scaled with vdd/1.2 V) above vmid. Every BD device in the
   IP runs at that density, so its source sits about 100 mV above its well.
 
-## Signs of the currents (current driven out of a pin into the node outside)
+## 3. Signs of the currents (current driven out of a pin into the node outside)
 
 - `cdu`, p conveyor: p is a virtual ground at vmid; a current i pushed into p
   comes out of x as −i (a CCII−; the sign only inverts the bandpass output).
@@ -46,7 +46,7 @@ in each cell file; this page holds only what crosses a block's edge.
 With these signs the resonator X → R1 → n → z → OTA3 → X is a negative
 feedback loop: v(X) up, In up, z discharged, i_out(xp) down.
 
-## Power-on hold
+## 4. Power-on hold
 
 `bias` makes hold (high while vmid settles) and holdb inside itself. While
 hold is high it clamps x, n and z to vh, a switched copy of the vmid divider
@@ -58,7 +58,7 @@ float each bulk-driven source up until its source-well junction carried it,
 bulk-driven devices stay on and their sources rest on their drains. The other
 blocks need no hold pin.
 
-## Loops brought out for the stability bench
+## 5. Loops brought out for the stability bench
 
 A leaf cell that closes an amplifier loop brings the loop out on a pair of
 pins, which the top level joins on one net and the `stab` bench cuts with a
@@ -77,7 +77,7 @@ one net, and its own pins are the datasheet's.
 | n conveyor | n (its output stage and R1) | nb (its input's well) |
 | bias replica | vga (amplifier output) | vgb (replica gate, every BD gate) |
 
-## Pins of `ota3`
+## 6. Pins of `ota3`
 
 OTA3's pins, beside the signs above; vdd, vss, vmid, vgb and the bias lines
 are the shared nets.
@@ -90,7 +90,7 @@ are the shared nets.
 | en1..en3, en1b..en3b | in | unit k+1 on for en_k high and en_kb low (band_select); unit 1 is always on |
 | vbn | in | not used: the nMOS loads are diode-fed, only their cascodes take vbnc |
 
-## Pins of `outmirror`
+## 7. Pins of `outmirror`
 
 The output mirror's pins; the bias lines are the shared nets.
 
