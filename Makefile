@@ -9,7 +9,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 BUILD   := build/hand
 
-.PHONY: setup test pytest signoff sim blocks headroom gds rules plot crossings clean
+.PHONY: setup test pytest signoff sim blocks headroom gds rules plot flow crossings clean
 
 #---- set-up --------------------------------------------------------------------
 # Python packages from one list, so a fresh machine needs nothing else.
@@ -18,7 +18,7 @@ setup:
 
 #---- tests and sign-off --------------------------------------------------------
 test: setup
-	$(MAKE) pytest gds rules signoff
+	$(MAKE) pytest gds rules flow signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -36,6 +36,12 @@ rules: gds
 
 plot: gds
 	klayout -zz -rd gds=build/gds/ota3.gds -rd png=doc/plots/ota3_layout.png -r layout/plot.py
+
+#---- band-select flow ---------------------------------------------------------
+# stock ORFS under build/flow; writes build/flow/band_select.spice, which
+# signoff's rebuilt check holds equal to cells/band_select.spice
+flow:
+	flow/run.sh
 
 #---- hand runs at tt --------------------------------------------------------------
 sim: setup
