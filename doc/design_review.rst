@@ -155,5 +155,5 @@ fix or the reason for none, and the test or run with its result.
    * - R25
      - The decoder's flow can pass its slack rows without timing anything.
      - medium
-     - For the flow, which is not built yet: a virtual clock with input and output delays.
-     - Not built yet (signoff/pending, flow rows).
+     - A virtual clock of 10 ns with input delays (4.0 ns late, 0.1 ns early) and output delays (2.0 ns, 0) that stand for the demodulator logic (flow/constraint.sdc). flow/report.py fails a slack that is not finite or missing at any output.
+     - ``flow`` bench (wt_G, ``signoff sim ... flow``): setup slack 3.363 ns slow, 3.736 ns fast; hold 0.526 ns slow, 0.276 ns fast, 5% derate, each output timed; violations 0. With the clock and delays removed, OpenSTA printed INF at every output and report.py exited 1. pytest: 1e30, INF and nan slacks fail.

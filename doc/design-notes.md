@@ -235,3 +235,55 @@ The first run failed in ota3_gm at every crossing. The block deck probed the
 drain current of a device inside OTA3 (@n.xo.xu1.xmz...), which the extracted
 netlist renames. The probe and its figure gm_per_id are gone, so the block
 run now serves the extracted OTA3 too, and the run above is the second.
+
+## Band-select logic and flow
+
+`rtl/band_select.sv` is the thermometer decoder; `tb/band_select_tb.sv`
+checks it against a reference model written as n > k, at each code after the
+select pins leave x and over every ordered pair of codes (40 checks).
+`flow/run.sh` runs the kit's stock OpenROAD-flow-scripts ($FLOW_HOME,
+ihp-sg13g2) on it under build/flow, times the routed result with OpenSTA, and
+`flow/netlist.py` types cells/band_select.spice from the routed 6_final.v.
+`make flow` writes build/flow/band_select.spice, which signoff's `rebuilt`
+check holds equal to the committed netlist.
+
+Figures (wt_G, `signoff sim signoff/coaxtune.toml logic` and `... flow`,
+`--corner tt --samples 0`, and `make flow`):
+
+| item | figure |
+|---|---|
+| logic bench | failures 0, unknowns 0 |
+| logic fault (en1 by exclusive or) | failures 10 (patched copy, `signoff sim ... logic`: row logic_bench missed) |
+| RTL with en[3] undriven (pytest) | unknowns 40, failures 40 |
+| routed cells | 13: 2 input buffers, 5 gates, 6 output buffers (buf_1) |
+| die, core | 140 × 140 µm, 100 × 100 µm (the power ring wants 100 µm), density 0.30 |
+| routing DRC, antennas | 0 and 0 net, 0 pin: violations 0 |
+| setup slack, 5% derate | 3.363 ns slow (1.08 V 125 °C), 3.736 ns fast (1.32 V −40 °C) |
+| hold slack, 5% derate | 0.526 ns slow, 0.276 ns fast |
+| en_k against en_kb arrival, STA | ≤ 67 ps slow, ≤ 30 ps fast |
+| en_k and en_kb on one side of mid-rail, ngspice tt | 10, 68, 14 ps (k = 1, 2, 3), `benches/blocks/band_select_tr.sp` |
+| supply current at rest, ngspice tt 27 °C | 1.1 to 1.4 nA (leakage) |
+| run time | 47 to 49 s wall for the whole script (flow and both STA runs), 2 cores |
+| whole filter with the routed netlist, `ac` at tt | f0_n1 1.0787 MHz, f0_ratio 1.987, law 0.993 to 0.997 |
+
+The constraint is a virtual clock of 10 ns standing for the demodulator's
+register clock: inputs arrive 4.0 ns late and 0.1 ns early, from a buf_1;
+outputs must settle 2.0 ns before the next edge and hold from it, into 20 fF.
+The slow and fast corners are the platform's Liberty at 1.08 V 125 °C and
+1.32 V −40 °C (CORNERS = slow fast, HOLD_SLACK_MARGIN 0.05 ns), each timed
+alone on the routed netlist and its SPEF. The stock flow writes no fill into
+6_final.v; netlist.py would drop fill and tap cells and keep antenna diodes
+and decaps, whose devices load the net or the supply. None were placed: no
+antenna repair was needed and FILL_CELLS carries no decap. The ngspice deck
+was run at tt only; the slow and fast skews are OpenSTA's.
+
+Failures met:
+
+- Symptom: OpenSTA stopped with "only one of -early and -late can be
+  specified". Cause: this OpenSTA takes one of them per set_timing_derate.
+  Fix: two commands, -early 0.95 and -late 1.05.
+- Symptom: the bench counted 40 unknowns on the correct RTL, whose outputs
+  printed as known. Cause: Icarus 13's $isunknown returns 1 for any
+  concatenation. Fix: the reduction XOR of the outputs compared with 1'bx.
+- R25 shown: with the clock and pin delays removed from the routed SDC,
+  OpenSTA prints INF slack at every output and report.py exits 1.
