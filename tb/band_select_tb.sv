@@ -21,8 +21,8 @@ module band_select_tb;
   //---- one check ---------------------------------------------------------------
   task automatic check(input string what);
     logic [3:1] want = thermometer(nsel);
-    // Icarus 13's $isunknown reads any concatenation as unknown; a reduction
-    // XOR is x for any x or z bit.
+    // Icarus 13's $isunknown reads a concatenation as unknown even when known; a
+    // reduction XOR is x for any x or z bit.
     if ((^{en, en_b}) === 1'bx) begin
       unknowns++;
       $display("unknown: %s nsel=%b en=%b en_b=%b", what, nsel, en, en_b);

@@ -7,15 +7,16 @@
 .include ../../cells/band_select.spice
 
 *---- supply and select ---------------------------------------------------------
-* codes 0 1 0 2 0 3 1 2 1 3 2 3 0: every ordered pair once
+* codes 0 1 0 2 0 3 1 2 1 3 2 3 0: every ordered pair once, 20 ns each
 vdd   vdd    0      {vdd}
-vs1   nsel1  0      pwl(0 0  {2*tstep} 0  {2*tstep+tedge} {vdd}  {3*tstep} {vdd}  {3*tstep+tedge} 0
-+                   {5*tstep} 0  {5*tstep+tedge} {vdd}  {12*tstep} {vdd}  {12*tstep+tedge} 0)
+vs1   nsel1  0      pwl(0 0  {3*tstep} 0  {3*tstep+tedge} {vdd}  {4*tstep} {vdd}  {4*tstep+tedge} 0
++                   {5*tstep} 0  {5*tstep+tedge} {vdd}  {6*tstep} {vdd}  {6*tstep+tedge} 0
++                   {7*tstep} 0  {7*tstep+tedge} {vdd}  {8*tstep} {vdd}  {8*tstep+tedge} 0
++                   {9*tstep} 0  {9*tstep+tedge} {vdd}  {12*tstep} {vdd} {12*tstep+tedge} 0)
 vs0   nsel0  0      pwl(0 0  {1*tstep} 0  {1*tstep+tedge} {vdd}  {2*tstep} {vdd}  {2*tstep+tedge} 0
 +                   {5*tstep} 0  {5*tstep+tedge} {vdd}  {7*tstep} {vdd}  {7*tstep+tedge} 0
-+                   {8*tstep} 0  {8*tstep+tedge} {vdd}  {9*tstep} {vdd}  {9*tstep+tedge} 0
-+                   {10*tstep} 0 {10*tstep+tedge} {vdd} {11*tstep} {vdd} {11*tstep+tedge} 0
-+                   {12*tstep} 0)
++                   {8*tstep} 0  {8*tstep+tedge} {vdd}  {10*tstep} {vdd} {10*tstep+tedge} 0
++                   {11*tstep} 0 {11*tstep+tedge} {vdd} {12*tstep} {vdd} {12*tstep+tedge} 0)
 xdut  vdd 0 nsel1 nsel0 en1 en2 en3 en1b en2b en3b band_select
 
 *---- loads: one unit's transmission gate each -----------------------------------
@@ -61,7 +62,7 @@ end
 meas tran i0 avg i(vdd) from=15n to=19n
 meas tran i1 avg i(vdd) from=35n to=39n
 meas tran i2 avg i(vdd) from=75n to=79n
-meas tran i3 avg i(vdd) from=95n to=99n
+meas tran i3 avg i(vdd) from=115n to=119n
 let skew_en1_ps = skew1 * 1e12
 let skew_en2_ps = skew2 * 1e12
 let skew_en3_ps = skew3 * 1e12

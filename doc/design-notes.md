@@ -261,8 +261,8 @@ Figures (wt_G, `signoff sim signoff/coaxtune.toml logic` and `... flow`,
 | setup slack, 5% derate | 3.363 ns slow (1.08 V 125 °C), 3.736 ns fast (1.32 V −40 °C) |
 | hold slack, 5% derate | 0.526 ns slow, 0.276 ns fast |
 | en_k against en_kb arrival, STA | ≤ 67 ps slow, ≤ 30 ps fast |
-| en_k and en_kb on one side of mid-rail, ngspice tt | 10, 68, 14 ps (k = 1, 2, 3), `benches/blocks/band_select_tr.sp` |
-| supply current at rest, ngspice tt 27 °C | 1.1 to 1.4 nA (leakage) |
+| en_k and en_kb on one side of mid-rail, ngspice tt | at most 11, 71, 16 ps (k = 1, 2, 3) over the 12 ordered pairs, `benches/blocks/band_select_tr.sp` |
+| supply current at rest, ngspice tt 27 °C | 1.1 to 8.2 nA over the four codes (leakage, load gates included) |
 | run time | 47 to 49 s wall for the whole script (flow and both STA runs), 2 cores |
 | whole filter with the routed netlist, `ac` at tt | f0_n1 1.0787 MHz, f0_ratio 1.987, law 0.993 to 0.997 |
 
