@@ -20,4 +20,4 @@ set_driving_cell -lib_cell sg13g2_buf_1 -pin X         [all_inputs]
 set_output_delay -clock vclk -max [expr 0.2 * $period] [all_outputs]
 set_output_delay -clock vclk -min 0.0                  [all_outputs]
 # one unit's gates and the wire to OTA3
-set_load         0.020                                  [all_outputs]
+set_load         0.020                                 [all_outputs]
