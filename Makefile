@@ -9,7 +9,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 BUILD   := build/hand
 
-.PHONY: setup test pytest signoff sim blocks headroom gds rules plot crossings clean
+.PHONY: setup test pytest signoff sim blocks headroom gds rules plot crossings mc clean
 
 #---- set-up --------------------------------------------------------------------
 # Python packages from one list, so a fresh machine needs nothing else.
@@ -57,6 +57,14 @@ crossings: setup
 	signoff sim crossings/crossings.toml bias_op cdu_zin ota3_gm ac thd stab \
 	  --corner $(CROSSINGS) --samples 0 -j $(shell nproc) --out build/crossings
 	$(PYTHON) -m crossings.collect build/crossings/spec | tee build/crossings/table.md
+
+#---- model f0 Monte Carlo, outside CI -----------------------------------------------
+# the model bench at tt (OTA3 extracted), 20 fixed-seed mismatch samples of the
+# ota3 block run for the gm spreads, then 10 000 samples of the model
+mc: setup gds
+	signoff sim signoff/coaxtune.toml model --corner tt --samples 0 -j 2 --out build/mc/model
+	signoff sim crossings/crossings.toml ota3_gm --corner tt --samples 20 -j 2 --out build/mc/mismatch
+	$(PYTHON) -m coaxtune.model mc build/mc/model/spec/model/tt build/mc/mismatch/spec/ota3_gm build/mc
 
 clean:
 	rm -rf build

@@ -8,7 +8,7 @@
 .lib cornerCAP.lib cap_typ
 .include ../../cells/bias.spice
 
-vdd vdd 0 {vdd}
+vdd vdd 0 dc {vdd} ac 1
 vddl vddl 0 {vdd}
 ib vdd ibias 10u
 xb vdd 0 ibias vmid vgb vbp vbpc vbn vbnc x n z vgb srep srep bias
@@ -64,5 +64,26 @@ print inu_ua
 print pu_drop_v
 print nu_drop_v
 print hold_v
+* ---- vmid per volt on vdd at each state's f0 (re, im)
+ac lin 1 1.1meg 1.1meg
+let vmid_n1_re = real(v(vmid))
+let vmid_n1_im = imag(v(vmid))
+print vmid_n1_re
+print vmid_n1_im
+ac lin 1 1.5556meg 1.5556meg
+let vmid_n2_re = real(v(vmid))
+let vmid_n2_im = imag(v(vmid))
+print vmid_n2_re
+print vmid_n2_im
+ac lin 1 1.9053meg 1.9053meg
+let vmid_n3_re = real(v(vmid))
+let vmid_n3_im = imag(v(vmid))
+print vmid_n3_re
+print vmid_n3_im
+ac lin 1 2.2meg 2.2meg
+let vmid_n4_re = real(v(vmid))
+let vmid_n4_im = imag(v(vmid))
+print vmid_n4_re
+print vmid_n4_im
 .endc
 .end

@@ -29,12 +29,12 @@ rsrc pl vq 50k
 csrc pl vq 1p
 vmp pl p 0
 * x: ammeter, C1, R1 to n, ammeter into n
-vmx x xl 0
+vmx x xl dc 0 ac 0
 c1 xl 0 2.9p
 xr1 xl nl 0 rppd w=1u l=233.3u b=0
 vmn nl n 0
 * z and zc
-vmz z zl 0
+vmz z zl dc 0 ac 0
 vzl zl 0 {vdd/2}
 vmzc zcl zc 0
 vzcl zcl 0 {vdd-0.45}
@@ -116,5 +116,157 @@ print gain_n_2m2_deg
 print gain_zc_2m2
 print gain_zc_2m2_deg
 print zin_n_im_2m2_ohm
+* ---- the model's figures at each state's f0, complex (re, im)
+* zin_p, zin_n: input impedances; g_p: -i_out(x)/i(p); g_n: -i_out(z)/In;
+* g_zc: current sunk from zc over In; y_x, y_z: the conveyors' own
+* admittance at x and z, each driven in turn with the source off
+ac lin 1 1.1meg 1.1meg
+let zin_p_n1_re_ohm = real(v(p)/i(vmp))
+let zin_p_n1_im_ohm = imag(v(p)/i(vmp))
+print zin_p_n1_re_ohm
+print zin_p_n1_im_ohm
+let zin_n_n1_re_ohm = real(v(n)/i(vmn))
+let zin_n_n1_im_ohm = imag(v(n)/i(vmn))
+print zin_n_n1_re_ohm
+print zin_n_n1_im_ohm
+let g_p_n1_re = real(-i(vmx)/i(vmp))
+let g_p_n1_im = imag(-i(vmx)/i(vmp))
+print g_p_n1_re
+print g_p_n1_im
+let g_n_n1_re = real(-i(vmz)/i(vmn))
+let g_n_n1_im = imag(-i(vmz)/i(vmn))
+print g_n_n1_re
+print g_n_n1_im
+let g_zc_n1_re = real(i(vmzc)/i(vmn))
+let g_zc_n1_im = imag(i(vmzc)/i(vmn))
+print g_zc_n1_re
+print g_zc_n1_im
+alter isrc acmag=0
+alter vmx acmag=1
+ac lin 1 1.1meg 1.1meg
+let y_x_n1_re_us = 1e6*real(-i(vmx)/v(x))
+let y_x_n1_im_us = 1e6*imag(-i(vmx)/v(x))
+print y_x_n1_re_us
+print y_x_n1_im_us
+alter vmx acmag=0
+alter vmz acmag=1
+ac lin 1 1.1meg 1.1meg
+let y_z_n1_re_us = 1e6*real(-i(vmz)/v(z))
+let y_z_n1_im_us = 1e6*imag(-i(vmz)/v(z))
+print y_z_n1_re_us
+print y_z_n1_im_us
+alter vmz acmag=0
+alter isrc acmag=1
+ac lin 1 1.5556meg 1.5556meg
+let zin_p_n2_re_ohm = real(v(p)/i(vmp))
+let zin_p_n2_im_ohm = imag(v(p)/i(vmp))
+print zin_p_n2_re_ohm
+print zin_p_n2_im_ohm
+let zin_n_n2_re_ohm = real(v(n)/i(vmn))
+let zin_n_n2_im_ohm = imag(v(n)/i(vmn))
+print zin_n_n2_re_ohm
+print zin_n_n2_im_ohm
+let g_p_n2_re = real(-i(vmx)/i(vmp))
+let g_p_n2_im = imag(-i(vmx)/i(vmp))
+print g_p_n2_re
+print g_p_n2_im
+let g_n_n2_re = real(-i(vmz)/i(vmn))
+let g_n_n2_im = imag(-i(vmz)/i(vmn))
+print g_n_n2_re
+print g_n_n2_im
+let g_zc_n2_re = real(i(vmzc)/i(vmn))
+let g_zc_n2_im = imag(i(vmzc)/i(vmn))
+print g_zc_n2_re
+print g_zc_n2_im
+alter isrc acmag=0
+alter vmx acmag=1
+ac lin 1 1.5556meg 1.5556meg
+let y_x_n2_re_us = 1e6*real(-i(vmx)/v(x))
+let y_x_n2_im_us = 1e6*imag(-i(vmx)/v(x))
+print y_x_n2_re_us
+print y_x_n2_im_us
+alter vmx acmag=0
+alter vmz acmag=1
+ac lin 1 1.5556meg 1.5556meg
+let y_z_n2_re_us = 1e6*real(-i(vmz)/v(z))
+let y_z_n2_im_us = 1e6*imag(-i(vmz)/v(z))
+print y_z_n2_re_us
+print y_z_n2_im_us
+alter vmz acmag=0
+alter isrc acmag=1
+ac lin 1 1.9053meg 1.9053meg
+let zin_p_n3_re_ohm = real(v(p)/i(vmp))
+let zin_p_n3_im_ohm = imag(v(p)/i(vmp))
+print zin_p_n3_re_ohm
+print zin_p_n3_im_ohm
+let zin_n_n3_re_ohm = real(v(n)/i(vmn))
+let zin_n_n3_im_ohm = imag(v(n)/i(vmn))
+print zin_n_n3_re_ohm
+print zin_n_n3_im_ohm
+let g_p_n3_re = real(-i(vmx)/i(vmp))
+let g_p_n3_im = imag(-i(vmx)/i(vmp))
+print g_p_n3_re
+print g_p_n3_im
+let g_n_n3_re = real(-i(vmz)/i(vmn))
+let g_n_n3_im = imag(-i(vmz)/i(vmn))
+print g_n_n3_re
+print g_n_n3_im
+let g_zc_n3_re = real(i(vmzc)/i(vmn))
+let g_zc_n3_im = imag(i(vmzc)/i(vmn))
+print g_zc_n3_re
+print g_zc_n3_im
+alter isrc acmag=0
+alter vmx acmag=1
+ac lin 1 1.9053meg 1.9053meg
+let y_x_n3_re_us = 1e6*real(-i(vmx)/v(x))
+let y_x_n3_im_us = 1e6*imag(-i(vmx)/v(x))
+print y_x_n3_re_us
+print y_x_n3_im_us
+alter vmx acmag=0
+alter vmz acmag=1
+ac lin 1 1.9053meg 1.9053meg
+let y_z_n3_re_us = 1e6*real(-i(vmz)/v(z))
+let y_z_n3_im_us = 1e6*imag(-i(vmz)/v(z))
+print y_z_n3_re_us
+print y_z_n3_im_us
+alter vmz acmag=0
+alter isrc acmag=1
+ac lin 1 2.2meg 2.2meg
+let zin_p_n4_re_ohm = real(v(p)/i(vmp))
+let zin_p_n4_im_ohm = imag(v(p)/i(vmp))
+print zin_p_n4_re_ohm
+print zin_p_n4_im_ohm
+let zin_n_n4_re_ohm = real(v(n)/i(vmn))
+let zin_n_n4_im_ohm = imag(v(n)/i(vmn))
+print zin_n_n4_re_ohm
+print zin_n_n4_im_ohm
+let g_p_n4_re = real(-i(vmx)/i(vmp))
+let g_p_n4_im = imag(-i(vmx)/i(vmp))
+print g_p_n4_re
+print g_p_n4_im
+let g_n_n4_re = real(-i(vmz)/i(vmn))
+let g_n_n4_im = imag(-i(vmz)/i(vmn))
+print g_n_n4_re
+print g_n_n4_im
+let g_zc_n4_re = real(i(vmzc)/i(vmn))
+let g_zc_n4_im = imag(i(vmzc)/i(vmn))
+print g_zc_n4_re
+print g_zc_n4_im
+alter isrc acmag=0
+alter vmx acmag=1
+ac lin 1 2.2meg 2.2meg
+let y_x_n4_re_us = 1e6*real(-i(vmx)/v(x))
+let y_x_n4_im_us = 1e6*imag(-i(vmx)/v(x))
+print y_x_n4_re_us
+print y_x_n4_im_us
+alter vmx acmag=0
+alter vmz acmag=1
+ac lin 1 2.2meg 2.2meg
+let y_z_n4_re_us = 1e6*real(-i(vmz)/v(z))
+let y_z_n4_im_us = 1e6*imag(-i(vmz)/v(z))
+print y_z_n4_re_us
+print y_z_n4_im_us
+alter vmz acmag=0
+alter isrc acmag=1
 .endc
 .end

@@ -22,7 +22,7 @@
 .include ../../cells/ota3.spice
 .include ../../cells/outmirror.spice
 
-vdd vdd 0 {vdd}
+vdd vdd 0 dc {vdd} ac 0
 ib vdd ibias 10u
 xb vdd 0 ibias vmid vgb vbp vbpc vbn vbnc xq vmi z vgb srep srep bias
 
@@ -60,6 +60,9 @@ op
 set vddv = $&v(vdd)
 let idd_outmirror_ua = 1e6*i(vdm)
 print idd_outmirror_ua
+* unit 1's TG drop
+let tg_drop_n1_mv = 1000*(v(xo.xu1.t2)-v(xo.xu1.cs))
+print tg_drop_n1_mv
 * ---- n = 1, f0 = 1.1meg
 ac lin 1 1.1meg 1.1meg
 let gm_n1 = 1e6*mag(i(vxp))
@@ -68,6 +71,12 @@ let ilp_gain_n1 = mag(i(vlpm)/i(vxp))
 print gm_n1
 print ph_n1_deg
 print ilp_gain_n1
+* input admittance at z
+let yz = -i(vzac)/v(z)
+let gin_z_n1_us = 1e6*real(yz)
+let cin_z_n1_ff = 1e15*imag(yz)/(2*pi*1.1e6)
+print gin_z_n1_us
+print cin_z_n1_ff
 set gm1s = $&gm_n1
 alter rsh resistance=1e12
 ac lin 1 1.1meg 1.1meg
@@ -83,12 +92,25 @@ let cout_n1_ff = -1e15*imag(i(vxp)/v(xp))/(2*pi*1.1e6)
 print gout_n1_us
 print cout_n1_ff
 alter vxp acmag=0
+* supply into xp, nA per 10 mV on vdd (z follows vmid)
+alter rsh resistance=1e-3
+alter vzac acmag=0
+alter vdd acmag=1
+ac lin 1 1.1meg 1.1meg
+let isup_n1_re_na = 1e9*real(i(vxp))*0.01
+let isup_n1_im_na = 1e9*imag(i(vxp))*0.01
+print isup_n1_re_na
+print isup_n1_im_na
+alter vdd acmag=0
 alter vzac acmag=1
 alter rsh resistance=1e-3
 * ---- n = 2, f0 = 1.5556meg
 alter ve1 dc=$vddv
 alter ve1b dc=0
 op
+* unit 1's TG drop
+let tg_drop_n2_mv = 1000*(v(xo.xu1.t2)-v(xo.xu1.cs))
+print tg_drop_n2_mv
 ac lin 1 1.5556meg 1.5556meg
 let gm_n2 = 1e6*mag(i(vxp))
 let ph_n2_deg = 180/pi*ph(i(vxp))
@@ -96,6 +118,12 @@ let ilp_gain_n2 = mag(i(vlpm)/i(vxp))
 print gm_n2
 print ph_n2_deg
 print ilp_gain_n2
+* input admittance at z
+let yz = -i(vzac)/v(z)
+let gin_z_n2_us = 1e6*real(yz)
+let cin_z_n2_ff = 1e15*imag(yz)/(2*pi*1.5556e6)
+print gin_z_n2_us
+print cin_z_n2_ff
 set gm2s = $&gm_n2
 alter rsh resistance=1e12
 ac lin 1 1.5556meg 1.5556meg
@@ -111,12 +139,25 @@ let cout_n2_ff = -1e15*imag(i(vxp)/v(xp))/(2*pi*1.5556e6)
 print gout_n2_us
 print cout_n2_ff
 alter vxp acmag=0
+* supply into xp, nA per 10 mV on vdd (z follows vmid)
+alter rsh resistance=1e-3
+alter vzac acmag=0
+alter vdd acmag=1
+ac lin 1 1.5556meg 1.5556meg
+let isup_n2_re_na = 1e9*real(i(vxp))*0.01
+let isup_n2_im_na = 1e9*imag(i(vxp))*0.01
+print isup_n2_re_na
+print isup_n2_im_na
+alter vdd acmag=0
 alter vzac acmag=1
 alter rsh resistance=1e-3
 * ---- n = 3, f0 = 1.9053meg
 alter ve2 dc=$vddv
 alter ve2b dc=0
 op
+* unit 1's TG drop
+let tg_drop_n3_mv = 1000*(v(xo.xu1.t2)-v(xo.xu1.cs))
+print tg_drop_n3_mv
 ac lin 1 1.9053meg 1.9053meg
 let gm_n3 = 1e6*mag(i(vxp))
 let ph_n3_deg = 180/pi*ph(i(vxp))
@@ -124,6 +165,12 @@ let ilp_gain_n3 = mag(i(vlpm)/i(vxp))
 print gm_n3
 print ph_n3_deg
 print ilp_gain_n3
+* input admittance at z
+let yz = -i(vzac)/v(z)
+let gin_z_n3_us = 1e6*real(yz)
+let cin_z_n3_ff = 1e15*imag(yz)/(2*pi*1.9053e6)
+print gin_z_n3_us
+print cin_z_n3_ff
 set gm3s = $&gm_n3
 alter rsh resistance=1e12
 ac lin 1 1.9053meg 1.9053meg
@@ -139,12 +186,27 @@ let cout_n3_ff = -1e15*imag(i(vxp)/v(xp))/(2*pi*1.9053e6)
 print gout_n3_us
 print cout_n3_ff
 alter vxp acmag=0
+* supply into xp, nA per 10 mV on vdd (z follows vmid)
+alter rsh resistance=1e-3
+alter vzac acmag=0
+alter vdd acmag=1
+ac lin 1 1.9053meg 1.9053meg
+let isup_n3_re_na = 1e9*real(i(vxp))*0.01
+let isup_n3_im_na = 1e9*imag(i(vxp))*0.01
+print isup_n3_re_na
+print isup_n3_im_na
+alter vdd acmag=0
 alter vzac acmag=1
 alter rsh resistance=1e-3
 * ---- n = 4, f0 = 2.2meg
 alter ve3 dc=$vddv
 alter ve3b dc=0
 op
+* unit 1's TG drop
+let tg_drop_n4_mv = 1000*(v(xo.xu1.t2)-v(xo.xu1.cs))
+print tg_drop_n4_mv
+let tg_drop_u4_mv = 1000*(v(xo.xu4.t2)-v(xo.xu4.cs))
+print tg_drop_u4_mv
 let idd_ota3_n4_ua = 1e6*i(vdo)
 print idd_ota3_n4_ua
 ac lin 1 2.2meg 2.2meg
@@ -154,6 +216,12 @@ let ilp_gain_n4 = mag(i(vlpm)/i(vxp))
 print gm_n4
 print ph_n4_deg
 print ilp_gain_n4
+* input admittance at z
+let yz = -i(vzac)/v(z)
+let gin_z_n4_us = 1e6*real(yz)
+let cin_z_n4_ff = 1e15*imag(yz)/(2*pi*2.2e6)
+print gin_z_n4_us
+print cin_z_n4_ff
 set gm4s = $&gm_n4
 alter rsh resistance=1e12
 ac lin 1 2.2meg 2.2meg
@@ -169,9 +237,32 @@ let cout_n4_ff = -1e15*imag(i(vxp)/v(xp))/(2*pi*2.2e6)
 print gout_n4_us
 print cout_n4_ff
 alter vxp acmag=0
+* supply into xp, nA per 10 mV on vdd (z follows vmid)
+alter rsh resistance=1e-3
+alter vzac acmag=0
+alter vdd acmag=1
+ac lin 1 2.2meg 2.2meg
+let isup_n4_re_na = 1e9*real(i(vxp))*0.01
+let isup_n4_im_na = 1e9*imag(i(vxp))*0.01
+print isup_n4_re_na
+print isup_n4_im_na
+alter vdd acmag=0
 alter vzac acmag=1
 alter rsh resistance=1e-3
 let ratio_gm4 = $gm4s/(4*$gm1s)
 print ratio_gm4
+* ---- switch: unit 4's TG at weak gate drive, n = 4
+* The gate drive falls to a quarter of the rail less on each side, so the
+* drop grows; gm's change over the drop's change is the switch's effect.
+let vweak = 0.75*$vddv
+alter ve3 dc=$&vweak
+let vweak = 0.25*$vddv
+alter ve3b dc=$&vweak
+op
+let tg_weak_u4_mv = 1000*(v(xo.xu4.t2)-v(xo.xu4.cs))
+print tg_weak_u4_mv
+ac lin 1 2.2meg 2.2meg
+let gm_weak_n4 = 1e6*mag(i(vxp))
+print gm_weak_n4
 .endc
 .end
