@@ -40,8 +40,8 @@ fix or the reason for none, and the test or run with its result.
    * - R2
      - Supply ripple through vmid reaches the output with gain Q: psr 6.5% at n = 4 at the plan point.
      - high
-     - Two RC sections on vmid, and 12 pF at its end (was 6 pF). The model's injection path is not built yet.
-     - ``ac`` psr_pct per state at every corner (row psr): 0.74 to 1.66% at tt, at most 1.87% (ff_cold, n = 4) against 5%. The 1% stretch is missed in most states, more than on the schematic OTA3 (1.18%) because of the drawn OTA3's wiring.
+     - Two RC sections on vmid, and 12 pF at its end (was 6 pF). The model carries vmid's ripple (from the ``bias_op`` block run) into OTA3's reference and both conveyors' references, and OTA3's own supply path into xp (from ``ota3_gm``).
+     - ``ac`` psr_pct per state at every corner (row psr): 0.74 to 1.66% at tt, at most 1.87% (ff_cold, n = 4) against 5%. The 1% stretch is missed in most states, more than on the schematic OTA3 (1.18%) because of the drawn OTA3's wiring. ``model`` bench, five corners (design notes): the model's psr 0.35% against 0.74% at n = 1 and 1.34% against 1.66% at n = 4 at tt; it reads 0.16 to 0.59 points low at every corner, since the conveyors' and the output mirror's own supply paths have no block run. No row judges it.
    * - R3
      - Loop excess phase times Q lifts the gain at n = 4 by 2 to 3 dB.
      - high
@@ -71,7 +71,7 @@ fix or the reason for none, and the test or run with its result.
      - The model leaves out what loads X and z.
      - high
      - The model takes the Norton source, the node capacitances, Zin and the gains, gm per state complex at f0.
-     - Not built yet: row ``model`` stands in signoff/pending.
+     - ``model`` f0_err_pct, four states at each of the five corners (``signoff sim``, OTA3 extracted): −0.23 to +0.20% (limit ±5%). Without these terms eq. (5) reads 10.8 to 11.6% high; OTA3's input admittance at z (337 fF extracted) alone is 5.4% of f0 at tt.
    * - R9
      - Two budget figures were off (gmb over temperature, OTA3's noise term).
      - low
@@ -115,8 +115,8 @@ fix or the reason for none, and the test or run with its result.
    * - R17
      - The switches sit in the tails, not in the loop as the specification words it.
      - low
-     - Kept: the tail is the only place one switch turns a unit fully off, and it keeps the switch out of gm. The datasheet and the model are not written yet.
-     - Not built yet: the model's switch term (signoff/pending, model).
+     - Kept: the tail is the only place one switch turns a unit fully off, and it keeps the switch out of gm. The model composes gm per state from the on units' gm less the TG drop's cost and the off units' leakage gm. The datasheet is not written yet.
+     - ``ota3_gm`` block run inside the ``model`` bench at ss_cold, 1.08 V (extracted OTA3): TG drop 37.4 mV, cost 0.28% of a unit's gm (weak-drive pass, an upper estimate), off units' leakage gm nil; ss_hot 31.8 mV and 0.32%; ff_hot leakage −0.04 µS at n = 1. Model f0 within 0.08% of the transistors' at ss_cold.
    * - R18
      - OTA3 has no Miller capacitor.
      - low
@@ -140,13 +140,13 @@ fix or the reason for none, and the test or run with its result.
    * - R22
      - A command bench can simulate the schematic in place of the extraction.
      - medium
-     - For the model bench, which is not built yet: $SIGNOFF_NETLIST before the top level.
-     - Not built yet (signoff/pending, model).
+     - The ``model`` bench writes run-time copies of its decks with $SIGNOFF_HEADER and $SIGNOFF_NETLIST in place of their own model and cell lines, the netlist before cells/coaxtune.spice, and rewrites the probes into OTA3's units to the extraction's flat names.
+     - The ``model`` bench's log at every corner: it names the first OTA3 definition ('cells.spice:3 (ota3, extracted by Magic)'), finds ngspice's 'redefinition of .subckt ota3, ignored' for the top level's copy, and prints ota3_xu1_cs_v from v(xdut.xcore.xota.xu1_cs), a flat net that only the extraction has (0.702 V at tt); the schematic would stop the run on a missing vector.
    * - R23
      - A circuit fault that the model cannot see does not move a figure of the model.
      - medium
-     - For the fault of the model stage: plant the slip where a block run sees it.
-     - Not built yet (signoff/pending, fault_circuit_model).
+     - tests/faults/bias_ref_wide.patch: the bias's pMOS reference xmp0 at twice its width, so every vbp copy carries about half its current; the block runs share the bias and see it.
+     - ``signoff run signoff/coaxtune.toml --only faults``: under the patch row f0_n1 fails at ss_hot (0.699 MHz) and ss_cold (0.756 MHz) against 0.8 MHz (0.860 at tt). One ``model`` bench run at ss_hot on the patched copy: the model's f0(1) falls with the transistors', 0.6994 against 0.6992 MHz (clean: 0.8770 against 0.8762), f0_err_pct +0.02 to +0.11%; OTA3's supply at n = 4 falls from 92.5 to 51.3 µA.
    * - R24
      - Splitting single slices for the common centroid breaks exact ratios.
      - medium

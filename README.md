@@ -61,8 +61,7 @@ power-on hold releases less the supply at which the bias is alive.
 | OTA3 gm(4)/(4·gm(1)), extracted, alone | 0.95 to 1.05 | 1.000 | 0.999 to 1.003 | the same run |
 | OTA3 area, DRC errors, LVS | | 27 811 µm², 0 errors, match (all five corners pass) | | the same run |
 
-Still open, and listed in `signoff/pending`: the model and its agreement row,
-the band-select RTL with its bench and OpenROAD flow, the faults of those
+Still open, and listed in `signoff/pending`: the band-select RTL with its bench and OpenROAD flow, the faults of those
 stages and the datasheet. `make crossings` ran once on this design, and every
 locked row holds at its six crossings (the design notes give the table). In that run the slow-ramp bench stopped at ss_hot with 'timestep too small' at the release. Its steps are now 10 ns at most, and its figures above are from the clean-clone CI run of `.ci/run`, where all five corners met its four rows (ss_hot: margin 307 mV, wells 98 mV, settling 6.0 µs). The 1% supply-ripple
 stretch is missed in most states (1.87% at worst, ff_cold), worse than the
@@ -70,6 +69,15 @@ schematic OTA3's 1.18% because of the drawn OTA3's wiring. THD under mismatch
 meets its row with 0.2 dB to spare, short of the 3 dB that was aimed at; the
 design notes record the attempts. The drawn OTA3 lowered f0(1) at tt from
 1.104 to 1.079 MHz. C1 and C2 were not retuned for it.
+
+### Model
+
+The model (`coaxtune/model.py`, bench `model`) agrees with the transistors'
+f0 within −0.23 to +0.20% in every state at the five corners (row model,
+±5%), from `signoff sim` runs of that bench on the committed design with
+OTA3 extracted, not from the sign-off run above. Its Monte Carlo at tt
+(`make mc`, 10 000 samples) puts all of f0(1) within 0.94 to 1.27 MHz and
+f0(4)/f0(1) within 1.89 to 2.10. The design notes give the figures.
 
 ![Bandpass responses at tt](doc/plots/bandpass.png)
 
@@ -86,9 +94,10 @@ gains, OTA3's gm per state). `make gds` writes OTA3's layout to
 `build/gds/ota3.gds`, `make rules` checks it with the own LU.b and wide-line
 spacing script, and `make plot` draws `doc/plots/ota3_layout.png`. Outside
 CI, `make headroom` prints every current source's and cascode's vds − vdsat
-at the five corners, and `make crossings` runs the block benches and the
+at the five corners, `make crossings` runs the block benches and the
 whole filter's ac, thd and stab at six crossings of the specification's
-ranges.
+ranges, and `make mc` runs the model's f0 Monte Carlo at tt (about 6
+minutes on two cores) and draws `doc/plots/model_mc.png`.
 
 The project needs ngspice 45, KLayout, Magic and Netgen, the IHP SG13G2 kit
 under `$PDK_ROOT`, Python 3, and `signoff`, the project's sign-off command:

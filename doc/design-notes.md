@@ -235,3 +235,114 @@ The first run failed in ota3_gm at every crossing. The block deck probed the
 drain current of a device inside OTA3 (@n.xo.xu1.xmz...), which the extracted
 netlist renames. The probe and its figure gm_per_id are gone, so the block
 run now serves the extracted OTA3 too, and the run above is the second.
+
+## Model
+
+`coaxtune/model.py` is eq. (3) to (5) solved as three node equations (X, n,
+z) at each frequency, with every term taken from a block run at the corner
+(OTA3 extracted): OTA3's gm per state (magnitude and phase at the state's
+test frequency, carried as a steady delay), its output admittance at xp and
+input admittance at z, and its supply-to-xp current (`ota3_gm`); both
+conveyors' complex input impedances, current gains and own admittances at X
+and z (`cdu_zin`); vmid per volt on vdd (`bias_op`); R1 as a pi, C1 and C2
+from the kit's devices with the top level's geometry at the corner's models
+and temperature (a small deck the model writes, read from
+`cells/coaxtune.spice`), and the top level's wire loads from the same file.
+The bench (`python3 -m coaxtune.model bench`) runs those decks and the whole
+filter's AC (benches/ac.sp) on the netlist that signoff hands it, and prints
+f0_err_pct for each state.
+
+### Agreement
+
+`signoff sim signoff/coaxtune.toml model --samples 0 -j 2`, one run per
+corner pair, OTA3 extracted, the other blocks schematic. f0_err_pct, model
+against transistors, n = 1 to 4:
+
+| corner | n = 1 | n = 2 | n = 3 | n = 4 | model f0(1) | transistors' f0(1) | eq. (5) alone | run time |
+|---|---|---|---|---|---|---|---|---|
+| tt | −0.040 | −0.095 | −0.129 | −0.146 | 1.0783 MHz | 1.0787 MHz | 1.1956 MHz | 63 s |
+| ss_cold | +0.075 | +0.001 | −0.047 | −0.070 | 0.9400 | 0.9393 | 1.0449 | 76 s (with ss_hot) |
+| ss_hot | +0.094 | +0.009 | −0.031 | −0.047 | 0.8770 | 0.8762 | 0.9698 | 76 s (with ss_cold) |
+| ff_cold | −0.096 | −0.163 | −0.205 | −0.230 | 1.3339 | 1.3352 | 1.4880 | 63 s (with ff_hot) |
+| ff_hot | +0.202 | −0.044 | −0.163 | −0.216 | 1.2433 | 1.2407 | 1.3852 | 63 s (with ff_cold) |
+
+"eq. (5) alone" takes the measured gm with the cmim C1 and C2 and R1 only:
+it reads 10.8 to 11.6% high, as the review's R8 foresaw (about 7% on the
+plan's numbers). What the model adds, at tt, as the change in the model's f0
+when the term is taken out again (n = 1; n = 4 within 0.4 points):
+
+| term | f0 |
+|---|---|
+| OTA3's input admittance at z (337 fF extracted: wells and the phase-lead capacitors) | −5.4% |
+| z's estimated wells and wire (100 fF) | −1.6% |
+| OTA3's output admittance at X (73 fF extracted) | −1.2% |
+| Zin(n) (1.40 kΩ + j0.40 kΩ at 1.1 MHz, in series with R1) | −0.9% |
+| X's wire (30 fF) | −0.5% |
+| R1's own capacitance (16 fF at each end) | −0.3% |
+| the conveyors' admittance at X and z | −0.1% at X; ±0.1% at z, whose conductance raises f0 |
+| gm's phase, the conveyors' gains, Zin(p) with the Norton source | below 0.05% each |
+
+C1 comes to 2.97 pF and C2 to 3.18 pF in all at tt, n = 1 (the top level's
+comment estimates 3.0 and 2.93 pF; its z estimate predates the extraction).
+
+### Switches (R17)
+
+The ota3 block run prints unit 1's TG drop in each state and, at n = 4, gm
+again with unit 4's TG gates a quarter of the rail weaker on each side. The
+model takes gm per state as n·g_unit·(1 − loss) + (4 − n)·g_off: g_on and
+g_off from a fit of the four states' |gm| (the off units' leakage), loss
+from the weak pass's secant slope times the real drop (an upper estimate,
+since the tail loses current faster as its cascode nears triode).
+
+| corner | TG drop | loss of a unit's gm | g_off | fit residual |
+|---|---|---|---|---|
+| tt | 18.7 mV | 0.04% | 0.001 µS | 0.003% |
+| ss_cold 1.08 V | 37.4 mV | 0.28% | −0.000 µS | 0.003% |
+| ss_hot 1.08 V | 31.8 mV | 0.32% | 0.005 µS | 0.008% |
+| ff_cold | 11.1 mV | 0.02% | 0.000 µS | 0.001% |
+| ff_hot | 11.4 mV | 0.02% | −0.038 µS | 0.13% |
+
+At 1.08 V the switch costs at most a third of a per cent of gm (0.16% of
+f0). At ff_hot the off units take 0.04 µS from n = 1 (negative g_off: their
+leakage-biased mirrors subtract), 0.15% of gm_n1.
+
+### Supply injection (R2)
+
+The model's psr_pct (vmid's ripple into OTA3's reference and both conveyors'
+references, and OTA3's own supply path into xp) against the ac bench's, tt:
+0.35 against 0.74% at n = 1, 1.34 against 1.66% at n = 4; the same share at
+the other corners (0.35 to 0.48 against 0.72 to 0.83% at n = 1). The model
+reads low by 0.16 to 0.59 points: the conveyors' and the output mirror's own
+supply paths have no block run and are not in it. No row judges it.
+
+### Monte Carlo (`make mc`)
+
+10 000 samples of the model at tt, seed 20261224. gm spreads from 20
+fixed-seed mismatch samples of the ota3 block run at tt (`signoff sim
+crossings/crossings.toml ota3_gm --samples 20`, OTA3 extracted): 2.87%
+common to all units and 3.25% for each unit's own (1σ). Passives: rppd and
+cmim each 3.33% (the kit's ±10% corners as 3σ), C1 and C2 together, R1
+apart.
+
+| | mean | σ | 0.1% | 99.9% | inside the row |
+|---|---|---|---|---|---|
+| f0(n=1) | 1.0794 MHz | 0.0443 MHz | 0.953 MHz | 1.232 MHz | 100.00% (0.8 to 1.5 MHz) |
+| f0(4)/f0(1) | 1.985 | 0.028 | 1.905 | 2.076 | 100.00% (1.7 to 2.2) |
+
+The ratio's σ is a little under the ac bench's 30-sample mismatch run
+(1.933 to 2.067, about 0.033): the conveyors' mismatch is not in the model.
+The corners' own spread (process, supply, temperature) is not sampled; the
+corner rows hold it. Histogram: doc/plots/model_mc.png. The run above took
+the model bench's tt logs and the mismatch run as separate commands, the
+same steps `make mc` makes (4 min 44 s for the mismatch run, 9 s for the
+10 000 samples).
+
+### Circuit fault of the model (R23)
+
+tests/faults/bias_ref_wide.patch draws the bias's pMOS reference xmp0 at
+w = 4u. Checked by hand first: `signoff sim signoff/coaxtune.toml ac model
+--corner ss_hot` on a patched copy gave f0_n1 0.699 MHz (row 0.8 to
+1.5 MHz) and the model's f0(1) 0.6994 MHz against the transistors' 0.6992
+(clean: 0.8770 against 0.8762); OTA3's supply at n = 4 fell from 92.5 to
+51.3 µA and the conveyors' from 43.8 to 24.2 µA. In `signoff run --only
+faults` the row fails at ss_hot and ss_cold (0.756 MHz).
