@@ -17,10 +17,13 @@ ROOT = Path(__file__).resolve().parent.parent
 STATES = (1, 2, 3, 4)
 # the block runs' test frequencies: 1.1 MHz * sqrt(n)
 F_REF = {1: 1.1e6, 2: 1.5556e6, 3: 1.9053e6, 4: 2.2e6}
+# cdu_zin's C1 at X
+CDU_X_LOAD = 2.9e-12
 
 
+# a block run or parameter that cannot feed the model
 class ModelError(Exception):
-    """A block run or a parameter cannot feed the model."""
+    pass
 
 
 #---- block-run figures ----------------------------------------------------------
@@ -28,8 +31,8 @@ class ModelError(Exception):
 FIGURE = re.compile(r"^([a-z][a-z_0-9]*) = (\S+)\s*$")
 
 
+# 'name = number' lines of an ngspice log, each name once
 def read_figures(path):
-    """Every 'name = number' line of an ngspice log, each name once."""
     path = Path(path)
     if not path.is_file():
         raise ModelError(f"{path}: no such file")
@@ -66,21 +69,21 @@ def cplx(figures, stem, unit="", scale=1.0, source="block run"):
 
 
 #---- frequency forms --------------------------------------------------------------
-# Each parameter is measured at its state's test frequency f_ref and carried to
-# nearby f in the form the device gives it.
+# Each parameter is measured at its state's test frequency f_ref only; the
+# peak search needs it at nearby f, in the form the device gives it.
 
+# G + j w C
 def admittance(y_ref, f_ref, f):
-    """G + j w C"""
     return y_ref.real + 1j * y_ref.imag * np.asarray(f) / f_ref
 
 
+# R + j w L
 def impedance(z_ref, f_ref, f):
-    """R + j w L"""
     return z_ref.real + 1j * z_ref.imag * np.asarray(f) / f_ref
 
 
+# |g| exp(-j w tau)
 def delayed(g_ref, f_ref, f):
-    """|g| exp(-j w tau): a steady delay"""
     return abs(g_ref) * np.exp(1j * np.angle(g_ref) * np.asarray(f) / f_ref)
 
 
@@ -115,12 +118,8 @@ class State:
     i_sup: complex = 0j  # OTA3's supply-to-xp current per volt on vdd
 
 
+# ibp, ilp, v(X), v(z) from i_in, vmid's ripple and vdd's
 def solve(state, f, i_in=1.0, v_mid=0.0, v_dd=0.0):
-    """Node voltages and output currents of the biquad at frequencies f:
-    the p conveyor's current into X, R1 (a pi) into the n conveyor's input
-    at vmid, its copy into z (C2), OTA3 from z against vmid back into X
-    (C1). Sources: the Norton current i_in, vmid's ripple v_mid and the
-    supply's v_dd (into xp). Returns (ibp, ilp, v_x, v_z)."""
     f = np.atleast_1d(np.asarray(f, float))
     shape = np.broadcast(f, np.asarray(state.gm)).shape
     f = np.broadcast_to(f, shape)
@@ -139,19 +138,19 @@ def solve(state, f, i_in=1.0, v_mid=0.0, v_dd=0.0):
     i_p = (i_in - v_mid * y_src) / (1 + z_p * y_src)
     i_x = -g_p * i_p
     i_sup = v_dd * delayed(state.i_sup, fr, f)
-    # unknowns v_x, v_n, v_z; In = y_s (v_x - v_n) - y_n v_n into the n conveyor
+    # unknowns v_x, v_n, v_z; In = y_s (v_x - v_n) - y_n v_n
     a = np.zeros(shape + (3, 3), complex)
     b = np.zeros(shape + (3,), complex)
-    # X: the conveyor's and OTA3's currents into C1, R1 and the loads
+    # X: C1, R1 and loads
     a[..., 0, 0] = y_x + y_e + y_s
     a[..., 0, 1] = -y_s
     a[..., 0, 2] = -gm
     b[..., 0] = i_x - gm * v_mid + i_sup
-    # n: held at vmid behind Zin(n)
+    # n: vmid behind Zin(n)
     a[..., 1, 0] = -z_n * y_s
     a[..., 1, 1] = 1 + z_n * (y_s + y_n)
     b[..., 1] = v_mid
-    # z: the n conveyor's copy -In into C2 and OTA3's input
+    # z: -In into C2
     a[..., 2, 0] = g_n * y_s
     a[..., 2, 1] = -g_n * (y_s + y_n)
     a[..., 2, 2] = y_z
@@ -161,20 +160,20 @@ def solve(state, f, i_in=1.0, v_mid=0.0, v_dd=0.0):
     return g_zc * i_n, state.lp_gain * gm * (v_z - v_mid), v_x, v_z
 
 
+# eq. (5): f0, Q
 def ideal(n, gmb, r1, c1, c2):
-    """eq. (5): (f0, Q) of the ideal biquad"""
     w0 = math.sqrt(n * gmb / (r1 * c1 * c2))
     return w0 / (2 * math.pi), math.sqrt(n * gmb * r1 * c1 / c2)
 
 
+# eq. (3): I_BP/I_in = s C2 / (R1 C1 C2 s^2 + C2 s + n gmb)
 def ideal_bp(f, n, gmb, r1, c1, c2):
-    """eq. (3): I_BP/I_in = s C2 / (R1 C1 C2 s^2 + C2 s + n gmb)"""
     s = 2j * math.pi * np.asarray(f, float)
     return s * c2 / (r1 * c1 * c2 * s * s + c2 * s + n * gmb)
 
 
+# every error term removed
 def ideal_state(n, gmb, r1, c1, c2, f_ref=1.1e6):
-    """A State with every error term removed: the model must then give eq. (5)."""
     w = 2 * math.pi * f_ref
     return State(n=n, f_ref=f_ref, gm=complex(n * gmb), y_xp=0j, y_zin=0j, lp_gain=1.0,
                  g_p=1 + 0j, g_n=1 + 0j, g_zc=1 + 0j, z_p=0j, z_n=0j, y_x_cdu=0j, y_z_cdu=0j,
@@ -182,8 +181,8 @@ def ideal_state(n, gmb, r1, c1, c2, f_ref=1.1e6):
                  c_wx=0.0, c_wz=0.0, c_wn=0.0, c_wi=0.0, r_src=math.inf, c_src=0.0)
 
 
+# f0 and Q of |ibp|, swept about eq. (5)
 def centre(state, span=0.45, points=1500):
-    """The model's f0 (peak of |ibp|) and Q, from a log sweep about eq. (5)."""
     y_c1, y_c2 = state.y_c1.imag / (2 * math.pi * state.f_ref), state.y_c2.imag / (2 * math.pi * state.f_ref)
     guess = ideal(1, abs(state.gm), 1 / state.y_r1.real, y_c1, y_c2)[0] if state.y_r1.real > 0 else state.f_ref
     f = np.logspace(math.log10(guess * (1 - span)), math.log10(guess / (1 - span)), points)
@@ -193,20 +192,18 @@ def centre(state, span=0.45, points=1500):
 
 #---- the states from the block runs ----------------------------------------------------
 
+# the TGs' real effect (R17)
 @dataclass
 class Switch:
-    """The transmission gates' real effect, from the ota3 block run: the
-    on units' gm g_on, the off units' leakage gm g_off (a fit of the four
-    states' |gm| to n g_on + (4 - n) g_off) and the share of a unit's gm
-    that its TG's drop costs (from the weak-drive pass)."""
-    g_on: float
-    g_off: float
-    drop_mv: float
-    loss: float
-    residual_pct: float
+    g_on: float          # on unit's gm, TG drop included
+    g_off: float         # off unit's leakage gm
+    drop_mv: float       # on TG's drop
+    loss: float          # share of a unit's gm lost to the drop
+    residual_pct: float  # fit's worst miss
     fit: dict = field(default_factory=dict)
 
 
+# |gm(n)| = n g_on + (4 - n) g_off, least squares over the four states
 def switch_terms(ota):
     gms = np.array([need(ota, f"gm_n{n}") for n in STATES]) * 1e-6
     basis = np.array([[n, 4 - n] for n in STATES], float)
@@ -218,15 +215,14 @@ def switch_terms(ota):
     gm4, gm4_weak = need(ota, "gm_n4"), need(ota, "gm_weak_n4")
     if weak <= drop:
         raise ModelError("ota3 block run: the weak-drive pass did not raise the TG's drop")
-    # unit 4's share of gm per mV of drop, carried back to zero drop
+    # The weak pass's secant slope, times the real drop: an upper estimate,
+    # since the tail loses current faster as its cascode nears triode.
     loss = (gm4 - gm4_weak) / (gm4 / 4) / (weak - drop) * drop
     return Switch(g_on=g_on, g_off=g_off, drop_mv=drop, loss=loss, residual_pct=residual, fit=fit)
 
 
+# the four states; gm = n g_unit (1 - loss) + (4 - n) g_off at the measured phase
 def states(ota, cdu, bias, passives, wires):
-    """The four states' parameters. gm of state n is composed from the
-    switch terms, n g_unit (1 - loss) + (4 - n) g_off, at the phase that the
-    block run measured for that state."""
     sw = switch_terms(ota)
     g_unit = sw.g_on / (1 - sw.loss)
     out = {}
@@ -243,9 +239,9 @@ def states(ota, cdu, bias, passives, wires):
         y_c1 = cplx(passives, f"c1_y_n{n}", "_us", 1e-6, "passives run")
         y_c2 = cplx(passives, f"c2_y_n{n}", "_us", 1e-6, "passives run")
         y_x_cdu = cplx(cdu, f"y_x_n{n}", "_us", 1e-6, "cdu block run")
-        # g_p was measured into the block run's X load (2.9 pF and R1 to n):
-        # take that load's share back out for the short-circuit gain
-        y_load = 1j * w * 2.9e-12 + y_s + y_e
+        # g_p was measured into cdu_zin's X load (C1 and R1 to n), which
+        # shared it with the conveyors' own admittance: short-circuit gain
+        y_load = 1j * w * CDU_X_LOAD + y_s + y_e
         g_p = cplx(cdu, f"g_p_n{n}", source="cdu block run") * (1 + y_x_cdu / y_load)
         out[n] = State(
             n=n, f_ref=fr, gm=complex(gm), y_xp=y_xp, y_zin=y_zin,
@@ -261,10 +257,8 @@ def states(ota, cdu, bias, passives, wires):
     return out, sw
 
 
+# 10 mV on vdd against a 2 uA-peak input, at f0 (R2)
 def psr_pct(state, f0):
-    """Output from 10 mV on vdd (through vmid into OTA3's reference and both
-    conveyors, and OTA3's own supply path into xp) over that from a 2 uA-peak
-    input, at f0."""
     signal = abs(solve(state, [f0], i_in=2e-6)[0][0])
     vm = 0.01 * state.vmid
     ripple = abs(solve(state, [f0], i_in=0.0, v_mid=vm, v_dd=0.01)[0][0])
@@ -284,9 +278,8 @@ def si(word):
     return float(match.group(1)) * SI.get(match.group(2) or "", 1.0)
 
 
+# R1, C1, C2 and the wire loads of the top level
 def top_elements(path=TOP):
-    """The top level's R1, C1, C2 (kit devices, their parameters) and its
-    wire loads (farads), by instance name."""
     lines = Path(path).read_text().splitlines()
     found, wires = {}, {}
     for line in lines:
@@ -304,9 +297,8 @@ def top_elements(path=TOP):
     return found, wires
 
 
+# R1 as a pi, C1, C2: the corner's models, mid-rail bias
 def passives_deck(header, devices):
-    """A deck measuring R1 (as a pi), C1 and C2 at the corner's models and
-    temperature, biased at mid-rail, at each state's test frequency."""
     lines = ["* model passives: R1, C1 and C2 of the top level at the corner",
              f".include {header}",
              "va a 0 dc {vdd/2} ac 1", "vb b 0 dc {vdd/2}",
@@ -328,8 +320,8 @@ def passives_deck(header, devices):
 
 #---- run-time copies of the decks --------------------------------------------------------------
 
+# Magic's flat OTA3 has no ota3_unit
 def is_extracted(netlist):
-    """The netlist's first OTA3 is Magic's flat extraction (no ota3_unit)."""
     text = Path(netlist).read_text(errors="replace")
     first = re.search(r"^\.subckt\s+ota3\s", text, re.M | re.I)
     if not first:
@@ -337,8 +329,8 @@ def is_extracted(netlist):
     return not re.search(r"^\.subckt\s+ota3_unit\s", text, re.M | re.I)
 
 
+# where the first OTA3 definition stands
 def ota3_source(netlist):
-    """The line naming the first OTA3 definition ngspice reads."""
     lines = Path(netlist).read_text(errors="replace").splitlines()
     for k, line in enumerate(lines):
         if re.match(r"\.subckt\s+ota3\s", line, re.I):
@@ -347,10 +339,8 @@ def ota3_source(netlist):
     raise ModelError(f"{netlist}: no .subckt ota3")
 
 
+# signoff's header and netlist in place of the deck's own; flat probe names
 def runtime_copy(deck, header, netlist, flat):
-    """The deck with its own models, cells, supply parameter and options
-    replaced by signoff's header and netlist; the probes into OTA3's units
-    take the extraction's flat names."""
     out, placed = [], False
     for line in Path(deck).read_text().splitlines():
         low = line.strip().lower()
@@ -367,9 +357,9 @@ def runtime_copy(deck, header, netlist, flat):
     return "\n".join(out) + "\n"
 
 
+# The netlist goes before the top level: ngspice keeps the first definition
+# of a subcircuit, so the top level's own includes of the cells are ignored.
 def fixture_copy(header, netlist):
-    """benches/fixture.spice with signoff's header and netlist before the
-    top level, whose own includes of the leaf cells are then ignored."""
     out = []
     for line in (ROOT / "benches" / "fixture.spice").read_text().splitlines():
         low = line.strip().lower()
@@ -398,9 +388,8 @@ def ngspice(deck, folder, name):
     return log
 
 
+# block runs, passives, the whole filter's AC
 def run_blocks(folder, header, netlist):
-    """The block runs and the whole filter's AC at the corner. Returns the
-    logs' figures and the AC's f0 and psr per state."""
     flat = is_extracted(netlist)
     blocks = ROOT / "benches" / "blocks"
     figures = {}
@@ -415,7 +404,7 @@ def run_blocks(folder, header, netlist):
     (folder / "fixture.spice").write_text(fixture_copy(header, netlist))
     (folder / "state.ctl").write_text((ROOT / "benches" / "state.ctl").read_text())
     ac = (ROOT / "benches" / "ac.sp").read_text()
-    # a probe by the extraction's flat name: it exists only in Magic's OTA3
+    # a net that only Magic's OTA3 has (R22)
     probe = "op\nlet ota3_xu1_cs_v = v(xdut.xcore.xota.xu1_cs)\nprint ota3_xu1_cs_v\n" if flat else "op\n"
     (folder / "ac.sp").write_text(ac.replace("op\n", probe, 1))
     log = ngspice(folder / "ac.sp", folder, "ac")
@@ -435,17 +424,16 @@ F0_N1_ROW = (0.8e6, 1.5e6)
 RATIO_ROW = (1.7, 2.2)
 
 
+# the four states from a model bench run's logs
 def states_from_folder(folder):
-    """The four states from a model bench run's block-run logs."""
     folder = Path(folder)
     logs = {name: read_figures(folder / f"{name}.log") for name in ("ota3_gm", "cdu_zin", "bias_op", "passives")}
     return states(logs["ota3_gm"], logs["cdu_zin"], logs["bias_op"], logs["passives"], top_elements()[1])
 
 
+# relative sigma of the gm common to all units and of each unit's own:
+# var(ln gm1) holds both, var(ln(gm4/gm1)) three quarters of a unit's own
 def gm_spread(samples):
-    """(sigma of the gm common to all units, sigma of one unit's own gm),
-    relative, from mismatch samples of the ota3 block run: var(ln gm1) is
-    both, var(ln(gm4/gm1)) is 3/4 of a unit's own."""
     if len(samples) < 3:
         raise ModelError(f"{len(samples)} mismatch samples: at least 3 are needed for a spread")
     g1 = np.log([need(s, "gm_n1", "mismatch sample") for s in samples])
@@ -457,9 +445,8 @@ def gm_spread(samples):
     return common, unit
 
 
+# f0 of each row of a batch of states, parabola in log-log
 def peak_batch(state, f):
-    """f0 of each row of a batch of states (parameters of shape (N, 1)) over
-    the grid f: the largest |ibp|, refined by a parabola in log-log."""
     bp = np.abs(solve(state, f[None, :])[0])
     top = np.argmax(bp, axis=1)
     if np.any(top == 0) or np.any(top == f.size - 1):
@@ -472,9 +459,8 @@ def peak_batch(state, f):
     return np.exp(x[top] + shift)
 
 
+# f0(n=1) and f0(4)/f0(1); C1 and C2 share one cmim draw
 def monte_carlo(model, common, unit, count=10000, seed=20261224, chunk=1000):
-    """f0(n=1) and f0(4)/f0(1) over count samples: a gm shared by all units
-    and each unit's own, R1's rppd and the cmim of C1 and C2 together."""
     rng = np.random.default_rng(seed)
     c = rng.normal(0, common, count)
     u = rng.normal(0, unit, (count, 4))
@@ -533,8 +519,8 @@ def histogram(f1, ratio, path):
     fig.savefig(path)
 
 
+# ota3 block-run figures of each mismatch sample
 def mismatch_samples(folder):
-    """The ota3 block run's figures of each mismatch sample under folder."""
     logs = sorted(Path(folder).rglob("*.log"))
     samples = []
     for log in logs:

@@ -245,3 +245,9 @@ def test_monte_carlo_nominal_and_spread():
     assert ratio == pytest.approx(2.0, rel=2e-3)
     _, spread = m.monte_carlo(model, 0.0, 0.04, count=400)
     assert 0.01 < np.std(spread) / 2.0 < 0.03
+
+
+def test_cdu_x_load_matches_the_block_run():
+    deck = (m.ROOT / "benches" / "blocks" / "cdu_zin.sp").read_text().splitlines()
+    line = next(l for l in deck if l.split()[:3] == ["c1", "xl", "0"])
+    assert m.si(line.split()[3]) == pytest.approx(m.CDU_X_LOAD)
