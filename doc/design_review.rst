@@ -146,7 +146,7 @@ fix or the reason for none, and the test or run with its result.
      - A circuit fault that the model cannot see does not move a figure of the model.
      - medium
      - tests/faults/bias_ref_wide.patch: the bias's pMOS reference xmp0 at twice its width, so every vbp copy carries about half its current; the block runs share the bias and see it.
-     - ``signoff run signoff/coaxtune.toml --only faults``: under the patch row f0_n1 fails at ss_hot (0.699 MHz) and ss_cold (0.756 MHz) against 0.8 MHz (0.860 at tt). One ``model`` bench run at ss_hot on the patched copy: the model's f0(1) falls with the transistors', 0.6994 against 0.6992 MHz (clean: 0.8770 against 0.8762), f0_err_pct +0.02 to +0.11%; OTA3's supply at n = 4 falls from 92.5 to 51.3 µA.
+     - ``signoff run signoff/coaxtune.toml --only faults``: under the patch row f0_n1 fails at ss_hot (0.699 MHz) and ss_cold (0.756 MHz) against 0.8 MHz (0.860 at tt); the check's clean-copy run of the whole specification was stopped before its verdict. One ``model`` bench run at ss_hot on the patched copy: the model's f0(1) falls with the transistors', 0.6994 against 0.6992 MHz (clean: 0.8770 against 0.8762), f0_err_pct +0.02 to +0.11%; OTA3's supply at n = 4 falls from 92.5 to 51.3 µA.
    * - R24
      - Splitting single slices for the common centroid breaks exact ratios.
      - medium

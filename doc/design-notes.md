@@ -256,15 +256,16 @@ f0_err_pct for each state.
 
 `signoff sim signoff/coaxtune.toml model --samples 0 -j 2`, one run per
 corner pair, OTA3 extracted, the other blocks schematic. f0_err_pct, model
-against transistors, n = 1 to 4:
+against transistors, n = 1 to 4, and the bench's time at each corner (one
+ngspice run at a time, four decks and the whole filter's AC):
 
 | corner | n = 1 | n = 2 | n = 3 | n = 4 | model f0(1) | transistors' f0(1) | eq. (5) alone | run time |
 |---|---|---|---|---|---|---|---|---|
-| tt | −0.040 | −0.095 | −0.129 | −0.146 | 1.0783 MHz | 1.0787 MHz | 1.1956 MHz | 63 s |
-| ss_cold | +0.075 | +0.001 | −0.047 | −0.070 | 0.9400 | 0.9393 | 1.0449 | 76 s (with ss_hot) |
-| ss_hot | +0.094 | +0.009 | −0.031 | −0.047 | 0.8770 | 0.8762 | 0.9698 | 76 s (with ss_cold) |
-| ff_cold | −0.096 | −0.163 | −0.205 | −0.230 | 1.3339 | 1.3352 | 1.4880 | 63 s (with ff_hot) |
-| ff_hot | +0.202 | −0.044 | −0.163 | −0.216 | 1.2433 | 1.2407 | 1.3852 | 63 s (with ff_cold) |
+| tt | −0.040 | −0.095 | −0.129 | −0.146 | 1.0783 MHz | 1.0787 MHz | 1.1956 MHz | 64 s |
+| ss_cold | +0.075 | +0.001 | −0.047 | −0.070 | 0.9400 | 0.9393 | 1.0449 | 74 s |
+| ss_hot | +0.094 | +0.009 | −0.031 | −0.047 | 0.8770 | 0.8762 | 0.9698 | 60 s |
+| ff_cold | −0.096 | −0.163 | −0.205 | −0.230 | 1.3339 | 1.3352 | 1.4880 | 56 s |
+| ff_hot | +0.202 | −0.044 | −0.163 | −0.216 | 1.2433 | 1.2407 | 1.3852 | 61 s |
 
 "eq. (5) alone" takes the measured gm with the cmim C1 and C2 and R1 only:
 it reads 10.8 to 11.6% high, as the review's R8 foresaw (about 7% on the
@@ -332,10 +333,10 @@ apart.
 The ratio's σ is a little under the ac bench's 30-sample mismatch run
 (1.933 to 2.067, about 0.033): the conveyors' mismatch is not in the model.
 The corners' own spread (process, supply, temperature) is not sampled; the
-corner rows hold it. Histogram: doc/plots/model_mc.png. The run above took
-the model bench's tt logs and the mismatch run as separate commands, the
-same steps `make mc` makes (4 min 44 s for the mismatch run, 9 s for the
-10 000 samples).
+corner rows hold it. Histogram: doc/plots/model_mc.png. The figures are
+the output of `make mc` on the committed design (5 min 56 s on two cores:
+the model bench at tt, the 20-sample mismatch run, 9 s for the 10 000
+samples); the same steps run by hand before it gave the same figures.
 
 ### Circuit fault of the model (R23)
 
@@ -345,4 +346,7 @@ w = 4u. Checked by hand first: `signoff sim signoff/coaxtune.toml ac model
 1.5 MHz) and the model's f0(1) 0.6994 MHz against the transistors' 0.6992
 (clean: 0.8770 against 0.8762); OTA3's supply at n = 4 fell from 92.5 to
 51.3 µA and the conveyors' from 43.8 to 24.2 µA. In `signoff run --only
-faults` the row fails at ss_hot and ss_cold (0.756 MHz).
+faults` the fault's run failed the row at ss_hot and ss_cold (0.756 MHz;
+0.860 MHz at tt). That check then runs the whole specification on a clean
+copy at one core; it was stopped after 7 minutes, so the check's own verdict
+was not seen.
