@@ -304,8 +304,9 @@ since the tail loses current faster as its cascode nears triode).
 | ff_hot | 11.4 mV | 0.02% | −0.038 µS | 0.13% |
 
 At 1.08 V the switch costs at most a third of a per cent of gm (0.16% of
-f0). At ff_hot the off units take 0.04 µS from n = 1 (negative g_off: their
-leakage-biased mirrors subtract), 0.15% of gm_n1.
+f0). At ff_hot g_off is negative: the three off units take 0.11 µS, 0.43% of
+gm_n1, from n = 1 (the fit's residual there is 0.13%). Its cause was not
+traced.
 
 ### Supply injection (R2)
 
