@@ -519,6 +519,29 @@ def histogram(f1, ratio, path):
     fig.savefig(path)
 
 
+# model against transistors at tt: |ibp| and the model's |ilp|, per state
+def responses(folder, model, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for n in STATES:
+        table = measure.load_table(Path(folder) / f"ac_n{n}.txt")
+        f, bp = measure.column(table, "frequency"), measure.column(table, "bp")
+        ibp, ilp, _, _ = solve(model[n], f)
+        line, = ax.semilogx(f / 1e6, 20 * np.log10(bp), lw=2.2, alpha=0.45, label=f"n = {n}, transistors")
+        ax.semilogx(f / 1e6, 20 * np.log10(np.abs(ibp)), color=line.get_color(), lw=0.9, label=f"n = {n}, model")
+        ax.semilogx(f / 1e6, 20 * np.log10(np.abs(ilp)), color=line.get_color(), lw=0.7, ls="--")
+    ax.set_xlabel("frequency (MHz)")
+    ax.set_ylabel("ibp / iin, ilp / iin (dB)")
+    ax.set_ylim(-30, 12)
+    ax.grid(True, which="both", alpha=0.3)
+    ax.legend(fontsize=6, ncol=2)
+    ax.set_title("model (thin; lowpass dashed) against the transistors' bandpass, tt, OTA3 extracted", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(path)
+
+
 # ota3 block-run figures of each mismatch sample
 def mismatch_samples(folder):
     logs = sorted(Path(folder).rglob("*.log"))
@@ -548,7 +571,8 @@ def mc(argv):
     (out / "summary.txt").write_text(text + "\n")
     print(text)
     histogram(f1, ratio, ROOT / "doc" / "plots" / "model_mc.png")
-    print("wrote doc/plots/model_mc.png")
+    responses(argv[0], model, ROOT / "doc" / "plots" / "model_ac.png")
+    print("wrote doc/plots/model_mc.png and doc/plots/model_ac.png")
 
 
 #---- the bench -----------------------------------------------------------------------------------

@@ -79,6 +79,8 @@ OTA3 extracted, not from the sign-off run above. Its Monte Carlo at tt
 (`make mc`, 10 000 samples) puts all of f0(1) within 0.94 to 1.27 MHz and
 f0(4)/f0(1) within 1.89 to 2.10. The design notes give the figures.
 
+![Model against transistors at tt](doc/plots/model_ac.png)
+
 ![Bandpass responses at tt](doc/plots/bandpass.png)
 
 The plot is from `make sim` on the committed design: the schematic, OTA3 included (not its extraction), at tt, with the benches ac and steps run by hand. It gives f0(1) = 1.101 MHz, where the sign-off run with OTA3 extracted gives 1.079 MHz.
@@ -97,7 +99,8 @@ CI, `make headroom` prints every current source's and cascode's vds − vdsat
 at the five corners, `make crossings` runs the block benches and the
 whole filter's ac, thd and stab at six crossings of the specification's
 ranges, and `make mc` runs the model's f0 Monte Carlo at tt (about 6
-minutes on two cores) and draws `doc/plots/model_mc.png`.
+minutes on two cores) and draws `doc/plots/model_mc.png` and
+`doc/plots/model_ac.png`.
 
 The project needs ngspice 45, KLayout, Magic and Netgen, the IHP SG13G2 kit
 under `$PDK_ROOT`, Python 3, and `signoff`, the project's sign-off command:

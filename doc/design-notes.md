@@ -283,6 +283,9 @@ when the term is taken out again (n = 1; n = 4 within 0.4 points):
 | the conveyors' admittance at X and z | −0.1% at X; ±0.1% at z, whose conductance raises f0 |
 | gm's phase, the conveyors' gains, Zin(p) with the Norton source | below 0.05% each |
 
+doc/plots/model_ac.png (drawn by `make mc` from its tt run) lays the
+model's |ibp| and |ilp| over the transistors' |ibp| in the four states.
+
 C1 comes to 2.97 pF and C2 to 3.18 pF in all at tt, n = 1 (the top level's
 comment estimates 3.0 and 2.93 pF; its z estimate predates the extraction).
 
