@@ -11,8 +11,14 @@
 *   gmx_nK, phx_nK_deg  the same into X (current into R1 and C1)
 *   gout_nK_us, cout_nK_ff  xp's output admittance at f0 (real, imag/w)
 *   ilp_gain_nK |ilp/i_out(xp)| at f0 (ilp = 8 uA - I_LP, so the sign is -)
+*   gin_z_nK_us, cin_z_nK_ff  z's input admittance at f0 (real, imag/w)
+*   isup_nK_re_na, isup_nK_im_na  current out of xp per 10 mV on vdd
+*   tg_drop_nK_mv  unit 1's TG drop (probe v(xo.xu1.t2): signoff and the
+*               model bench give the extraction's flat name xo.xu1_t2)
 * and ratio_gm4 = gm_n4/(4*gm_n1);
 * idd_ota3_n4_ua, idd_outmirror_ua: supply currents.
+* tg_drop_u4_mv, tg_weak_u4_mv, gm_weak_n4: n = 4 with unit 4's TG at
+* full and at weak gate drive (the model's switch term).
 .param vdd=1.2
 .options method=gear reltol=1e-4
 .lib cornerMOSlv.lib mos_tt
