@@ -11,12 +11,12 @@ BUILD   := build/hand
 
 .PHONY: setup test pytest signoff sim blocks headroom gds rules plot flow crossings mc clean
 
-#---- set-up --------------------------------------------------------------------
+#---- set-up -------------------------------------------------------------------
 # Python packages from one list, so a fresh machine needs nothing else.
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-#---- tests and sign-off --------------------------------------------------------
+#---- tests and sign-off -------------------------------------------------------
 test: setup
 	$(MAKE) pytest gds rules flow signoff
 
@@ -26,7 +26,7 @@ pytest:
 signoff:
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
 
-#---- OTA3 layout ---------------------------------------------------------------
+#---- OTA3 layout --------------------------------------------------------------
 gds:
 	mkdir -p build/gds
 	klayout -zz -rd out=build/gds/ota3.gds -r layout/ota3.py
@@ -43,7 +43,7 @@ plot: gds
 flow:
 	flow/run.sh
 
-#---- hand runs at tt --------------------------------------------------------------
+#---- hand runs at tt ----------------------------------------------------------
 sim: setup
 	$(PYTHON) -m coaxtune.sim $(BUILD)/sim
 
@@ -57,14 +57,14 @@ blocks:
 headroom:
 	$(PYTHON) benches/blocks/headroom.py $(BUILD)/headroom
 
-#---- crossings, outside CI ----------------------------------------------------------
+#---- crossings, outside CI ----------------------------------------------------
 CROSSINGS := x_ss_cold_bcs,x_ff_hot_lo_bcs,x_ff_hot_lo_typ,x_ff_hot_wcs,x_ff_cold_wcs,x_ss_hot_hi_wcs
 crossings: setup
 	signoff sim crossings/crossings.toml bias_op cdu_zin ota3_gm ac thd stab \
 	  --corner $(CROSSINGS) --samples 0 -j $(shell nproc) --out build/crossings
 	$(PYTHON) -m crossings.collect build/crossings/spec | tee build/crossings/table.md
 
-#---- model f0 Monte Carlo, outside CI -----------------------------------------------
+#---- model f0 Monte Carlo, outside CI -----------------------------------------
 # the model bench at tt (OTA3 extracted), 20 fixed-seed mismatch samples of the
 # ota3 block run for the gm spreads, then 10 000 samples of the model
 mc: setup gds

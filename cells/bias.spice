@@ -3,7 +3,7 @@
 *-------------------------------------------------------------------------------
 .subckt bias vdd vss ibias vmid vgb vbp vbpc vbn vbnc x n z vga srep ainm
 
-*---- nMOS reference ------------------------------------------------------------
+*---- nMOS reference -----------------------------------------------------------
 * ibias through 5 NU + 5 NUC; the pin is vbnc
 * rbn: 10 uA x 15.7 kOhm puts NU's drain near 0.17 V in every copy
 * NU is up to 28 mV into triode at tt, ss_hot and ff_hot (make headroom);
@@ -24,13 +24,13 @@ xpdn   vbn    hold   vss  vss  sg13_lv_nmos  w=1u  l=0.13u ng=1
 xcbn   vbn    vss    cap_cmim                w=20u l=20u
 xcbnc  vbnc   vss    cap_cmim                w=20u l=20u
 
-*---- pMOS reference -------------------------------------------------------------
+*---- pMOS reference -----------------------------------------------------------
 * NU + NUC sink 2 uA from PU + PUC; rbp 50 kOhm puts vbpc 0.1 V under vbp
 * PU is 14 to 53 mV into triode at every corner (make headroom). Harmless:
 * each copy's PUC puts its PU at the reference's vds (within 2 mV), so the
 * copies match, and PUC keeps the output resistance. A larger drop would
 * push the PUC cascodes of ota3's tails (46 mV left at ss_hot) and of
-* outmirror (13 mV at ff_hot) out of saturation instead.
+* outmirror (16 mV left at ff_hot) out of saturation instead.
 * off in hold (vbn at vss), vbp parked at vdd
 xmn1   n1     vbn    vss  vss  sg13_lv_nmos  w=1u  l=2u    ng=1
 xmnc1  vbpc   vbnc   n1   vss  sg13_lv_nmos  w=1u  l=0.5u  ng=1
@@ -41,7 +41,7 @@ xpup   vbp    holdb  vdd  vdd  sg13_lv_pmos  w=1u  l=0.13u ng=1
 xcbp   vbp    vdd    cap_cmim                w=20u l=20u
 xcbpc  vbpc   vdd    cap_cmim                w=20u l=20u
 
-*---- mid-rail divider --------------------------------------------------------------
+*---- mid-rail divider ---------------------------------------------------------
 * 12 x 50 kOhm, 2 uA at 1.2 V; vm0 = vdd/2, vr0 = 7/12 vdd
 xrd1   vss    d1     vss     rppd          w=0.5u  l=98u   b=0
 xrd2   d1     d2     vss     rppd          w=0.5u  l=98u   b=0
@@ -56,7 +56,7 @@ xrd10  d9     d10    vss     rppd          w=0.5u  l=98u   b=0
 xrd11  d10    d11    vss     rppd          w=0.5u  l=98u   b=0
 xrd12  d11    vdd    vss     rppd          w=0.5u  l=98u   b=0
 
-*---- vmid filter -------------------------------------------------------------------
+*---- vmid filter --------------------------------------------------------------
 * 150 kOhm with 3 pF, then 100 kOhm with 12 pF
 * 12 pF, not 6: the signal and the state steps that the vmid-side BD
 * sources put on vmid are halved
@@ -68,7 +68,7 @@ xcm2   vmid   vss    cap_cmim                w=44u l=44u
 xcm3   vmid   vss    cap_cmim                w=44u l=44u
 xcm4   vmid   vss    cap_cmim                w=44u l=44u
 
-*---- vref filter ---------------------------------------------------------------------
+*---- vref filter --------------------------------------------------------------
 * 146 kOhm with 2 pF, then 250 kOhm with 2 pF
 xcr0   vr0    vss    cap_cmim                w=36u l=36u
 xrr1   vr0    vr1    vss     rppd          w=0.5u  l=98u   b=0
@@ -78,7 +78,7 @@ xrr4   vr3    vr4    vss     rppd          w=0.5u  l=98u   b=0
 xrr5   vr4    vref   vss     rppd          w=0.5u  l=98u   b=0
 xcr1   vref   vss    cap_cmim                w=36u l=36u
 
-*---- replica of the bulk-driven devices ------------------------------------------------
+*---- replica of the bulk-driven devices ---------------------------------------
 * own pMOS reference, built like vbp/vbpc with no other load
 * On in hold too (vbn_r): its current is up at release, and the
 * startup_slow bench reads the bias's alive level from its share of ibias.
@@ -95,7 +95,7 @@ xmnd   drep   drep   vss  vss  sg13_lv_nmos  w=1u  l=1u    ng=1
 * hold: srep sinks the replica's 2 uA, its well stays reversed while vmid lags
 xpds   srep   hold   vss  vss  sg13_lv_nmos  w=0.5u l=0.13u ng=1
 
-*---- gate-drive amplifier ----------------------------------------------------------------
+*---- gate-drive amplifier -----------------------------------------------------
 * nMOS pair, inputs near 0.58 vdd; tail on vbn, off in hold
 * srep on the inverting side; l=2u mirrors: 30-34 dB loop gain
 xmt    tl     vbn    vss  vss  sg13_lv_nmos  w=1u  l=2u    ng=1
@@ -114,7 +114,7 @@ xcg    vgb    vss    cap_cmim                w=52u l=52u
 * hold: vgb at vss, BD sources rest on their drains below their wells
 xpdg   vgb    hold   vss  vss  sg13_lv_nmos  w=1u  l=0.13u ng=1
 
-*---- power-on hold: level detector ---------------------------------------------------------
+*---- power-on hold: level detector --------------------------------------------
 * A canary copy of the pMOS reference with 0.3 V in place of 0.1 V across
 * its resistor needs more supply than any bias branch; ok goes high once
 * it carries 0.80-0.86 of its current (in hold), low again below 0.46-0.49
@@ -149,7 +149,7 @@ xckn   kn     vdd    cap_cmim                w=6u  l=6u
 xokp   ok     kn     vdd  vdd  sg13_lv_pmos  w=1u  l=0.13u ng=1
 xokn   ok     kn     vss  vss  sg13_lv_nmos  w=0.5u l=0.13u ng=1
 
-*---- power-on hold: delay ------------------------------------------------------------------
+*---- power-on hold: delay -----------------------------------------------------
 * tc held at vdd until ok; then 2.6 pF discharged by about 70 nA
 * (8 x w=0.5u l=5u in series on vbn_r, a 1/40 NU copy) reaches the
 * trigger's 0.34 vdd about 30 us later (tt)
@@ -191,7 +191,7 @@ xib_n  holdb  hold   vss  vss  sg13_lv_nmos  w=0.5u l=0.13u ng=1
 xchd   hold   vdd    cap_cmim                w=10u l=10u
 xchb   holdb  vss    cap_cmim                w=10u l=10u
 
-*---- clamps ----------------------------------------------------------------------------------
+*---- clamps -------------------------------------------------------------------
 * vh: a second vdd/2 divider (4 x 50 kOhm, 6 uA), on only in hold
 * stiff enough to carry C1, C2 and n along the ramp; floats after release
 xvhp   vh1    holdb  vdd  vdd  sg13_lv_pmos  w=2u  l=0.13u ng=1

@@ -261,7 +261,7 @@ WIDTH = x - COL_GAP
 row_h = [max([i.height for col, _ in columns for i in col[r][1]] + [0.5])
          for r in range(NROWS)]
 
-#---- placement and tracks ------------------------------------------------------
+#---- placement and tracks -----------------------------------------------------
 # Each pin drops on Metal2 to a Metal3 track in the channel below its row;
 # Metal4 risers join a net's tracks in different channels.
 def place_row(r, y):
@@ -389,7 +389,7 @@ for r in range(NROWS):
     y += row_h[r] + BAND_HI
 HEIGHT = y
 
-#---- drawing --------------------------------------------------------------------
+#---- drawing ------------------------------------------------------------------
 track_y = {}
 for r in range(NROWS):
     pins, wells = place_row(r, row_y[r])
@@ -420,7 +420,7 @@ for net, xr in riser_x.items():
     for ty in ys:
         box("via3", xr - 0.095, ty - 0.095, xr + 0.095, ty + 0.095)
 
-#---- ports ----------------------------------------------------------------------
+#---- ports --------------------------------------------------------------------
 for p in PORTS:
     where = sorted((r, net) for (r, net) in track_y if net == p)
     if not where:
