@@ -29,8 +29,9 @@ xom    vdd vss vbp vbpc vbn vbnc zc xm ibp ilp outmirror
 xr1  x  n    vss  rppd      w=1u     l=233.3u  b=0
 * C1 at X: 3.0 pF in all at typical; the MIM is 2.85 pF, the rest X's
 * devices, R1's own capacitance and wiring
-* C2 at z: 2.93 pF in all at typical; the MIM is 2.73 pF, the rest the
-* units' z wells and lead caps, the conveyor's drains and wiring
+* C2 at z: 2.93 pF in all at typical on the schematic; the MIM is 2.73 pF,
+* the rest the units' z wells and lead caps, the conveyor's drains and
+* wiring. The extracted OTA3 adds to z: about 3.18 pF in all at tt (model).
 * Set from the first whole-filter AC at tt (f0(1) 1.055 MHz, Q(1) 1.11 with
 * 2.9 and 3.3 pF): C1 and C2 down 8% for f0(1) = 1.10 MHz, C1/C2 up 17% for
 * Q(1) = 1.2, the design point.
