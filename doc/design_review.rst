@@ -115,7 +115,7 @@ fix or the reason for none, and the test or run with its result.
    * - R17
      - The switches sit in the tails, not in the loop as the specification words it.
      - low
-     - Kept: the tail is the only place one switch turns a unit fully off, and it keeps the switch out of gm. The model composes gm per state from the on units' gm less the TG drop's cost and the off units' leakage gm. The datasheet is not written yet.
+     - Kept: the tail is the only place one switch turns a unit fully off, and it keeps the switch out of gm. The model composes gm per state from the on units' gm less the TG drop's cost and the off units' leakage gm. The datasheet says what changed and why (section 6).
      - ``ota3_gm`` block run inside the ``model`` bench at ss_cold, 1.08 V (extracted OTA3): TG drop 37.4 mV, cost 0.28% of a unit's gm (weak-drive pass, an upper estimate), off units' leakage gm nil; ss_hot 31.8 mV and 0.32%; at ff_hot the three off units' leakage takes 0.11 µS (0.43%) from gm at n = 1. Model f0 within 0.08% of the transistors' at ss_cold.
    * - R18
      - OTA3 has no Miller capacitor.

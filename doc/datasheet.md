@@ -168,13 +168,119 @@ switches. The list below says what changed here and why.
 
 ## 7. Model and its agreement
 
-To be written from the model bench's runs.
+The model in coaxtune/model.py solves equations (3) to (5) as three node
+equations at X, n and z. Each error term comes from a block run at the same
+corner, on the same netlist as the whole filter, with OTA3 extracted. OTA3's
+run gives gm per state with its phase, its output admittance at X, its input
+admittance at z and its supply path. The conveyors' run gives both input
+impedances, the current gains and their own loads at X and z. The bias run
+gives vmid's ripple per volt on vdd. R1, C1 and C2 come from the kit's
+devices at the corner, and the Norton source and the wire loads are in it
+too. The transmission gates' drop and the off units' leakage are fitted from
+OTA3's four states.
+
+The bench `model` runs those decks and the whole filter's AC, and prints the
+model's f0 error in each state. The table below gives it at each corner from
+`signoff sim signoff/coaxtune.toml model` runs on this design (OTA3
+extracted, the other blocks schematic). The limit is ±5%.
+
+| corner | n = 1 | n = 2 | n = 3 | n = 4 | f0(1), model | f0(1), transistors |
+|---|---|---|---|---|---|---|
+| tt | −0.040% | −0.095% | −0.129% | −0.146% | 1.0783 MHz | 1.0787 MHz |
+| ss_cold | +0.075% | +0.001% | −0.047% | −0.070% | 0.9400 MHz | 0.9393 MHz |
+| ss_hot | +0.094% | +0.009% | −0.031% | −0.047% | 0.8770 MHz | 0.8762 MHz |
+| ff_cold | −0.096% | −0.163% | −0.205% | −0.230% | 1.3339 MHz | 1.3352 MHz |
+| ff_hot | +0.202% | −0.044% | −0.163% | −0.216% | 1.2433 MHz | 1.2407 MHz |
+
+Equation (5) alone, with the measured gm and the bare R1, C1 and C2, reads
+10.8 to 11.6% high. The largest term it leaves out is OTA3's input
+capacitance at z (337 fF extracted), worth 5.4% of f0. The model's supply
+ripple reads 0.16 to 0.59 points under the ac bench's, because the
+conveyors' and the output mirror's own supply paths have no block run.
+
+The model's responses lie over the transistors' at tt in the next plot, from
+`make mc`.
+
+![Model against transistors, tt](plots/model_ac.png)
+
+`make mc` runs 10 000 samples of the model at tt with seed 20261224. The gm
+spreads come from a 20-sample fixed-seed mismatch run of OTA3's block deck
+(2.87% common to all units and 3.25% for each unit, 1σ). The kit's ±10%
+corners of rppd and cap_cmim are taken as 3σ. The table below gives the
+result. The corners' own spread of process, supply and temperature is not
+sampled, since the corner rows hold it.
+
+| figure | mean | σ | 0.1% to 99.9% | inside the row |
+|---|---|---|---|---|
+| f0(n = 1) | 1.0794 MHz | 0.0443 MHz | 0.953 to 1.232 MHz | 100.00% |
+| f0(4)/f0(1) | 1.985 | 0.028 | 1.905 to 2.076 | 100.00% |
+
+![Model Monte Carlo, tt](plots/model_mc.png)
 
 ## 8. Verification
 
 `signoff run` judges each configuration in signoff/, and only its last line
 SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that every failure stands in
-signoff/pending. The configurations are signoff/coaxtune.toml (the whole
-filter, kind models) and signoff/ota3.toml (OTA3 drawn, kind analog).
+signoff/pending. signoff/coaxtune.toml holds the whole filter (kind models)
+with every locked row, the project's own slow-ramp rows, the model bench and
+the logic and flow benches. signoff/ota3.toml holds OTA3 drawn (kind
+analog), with DRC, LVS, extraction and its own two rows.
 
-To be completed from the final CI run.
+### 8.1 Band-select logic
+
+rtl/band_select.sv is the thermometer decoder, checked by an Icarus bench
+against a reference model at every code and over every ordered pair of
+codes. A reset test counts unknown outputs once the select pins are driven.
+flow/run.sh runs the kit's stock OpenROAD flow for ihp-sg13g2 and times the
+routed result with OpenSTA at the slow and the fast Liberty corner. A 10 ns
+virtual clock with input and output delays stands for the demodulator logic,
+so that every path is timed, and a slack that is not finite fails.
+cells/band_select.spice is written from the routed netlist by
+flow/netlist.py, and signoff's rebuilt check holds it equal to the flow's.
+The table below gives the figures of the flow run made while building it.
+
+| figure | slow, 1.08 V 125 °C | fast, 1.32 V −40 °C | limit |
+|---|---|---|---|
+| logic bench failures, unknowns | 0, 0 | | 0 |
+| routing and antenna violations | 0 | | 0 |
+| setup slack, 5% derate | 3.363 ns | 3.736 ns | ≥ 0 |
+| hold slack, 5% derate | 0.526 ns | 0.276 ns | ≥ 0 |
+| en_k to en_kb skew (OpenSTA) | ≤ 67 ps | ≤ 30 ps | |
+
+### 8.2 Planted faults
+
+Each fault is a patch that signoff applies to a copy. Its first lines say
+that it is a deliberate test bug. The table below lists the four and the
+check that catches each.
+
+| fault | slip | caught by |
+|---|---|---|
+| cdu_comp_third | the n conveyor's compensation capacitor at a third of its area | row pm (27° at ff_cold) |
+| bias_ref_wide | the bias's pMOS reference at twice its width, so that every tail halves and the model's block runs see it | row f0_n1 (0.70 MHz at ss_hot, model 0.70 MHz) |
+| ota3_well_short | one unit's z well drawn joined to its vmid well | LVS of signoff/ota3.toml |
+| logic_en1_xor | en1 decoded with an exclusive or | row logic_bench (10 failures) |
+
+### 8.3 Mismatch and crossings
+
+The ratio row runs 30 fixed-seed mismatch samples at tt, and the THD row 10
+at ff_hot. Outside CI, `make crossings` ran the block benches and the whole
+filter's ac, thd and stab once at six crossings of process, supply,
+temperature and passives. Every locked row held there. The design notes give
+that table.
+
+### 8.4 Open items
+
+The list below gives what is not met, or met with less margin than aimed
+at, with its figure. Only the first stands in signoff/pending, since it is
+a stretch row of the specification.
+
+1. The 1% supply-ripple stretch is missed in most states, at 1.87% at worst
+   (ff_cold, n = 4). The 5% row is met.
+2. THD under mismatch meets its row with 0.2 dB to spare (−40.2 dB), short
+   of the 3 dB aimed at. Five attempts are in the design notes.
+3. The n conveyor's input impedance is over its 3 kΩ budget at 9 MHz
+   (4.6 kΩ at ss_hot). The selectivity rows hold with 2.1 dB to spare.
+4. The drawn OTA3 lowered f0(1) at tt to 1.079 MHz from the schematic's
+   1.101 MHz. C1 and C2 were not retuned for the extraction.
+5. The flicker noise of OTA3's mirror (review finding R19) is not changed.
+   The noise stretch row is met at 15.2 pA/√Hz at worst.
