@@ -5,7 +5,7 @@ limit still missed after three recorded attempts stays in signoff/pending with
 its attempts listed here. Figures name the run that made them; all are from
 the schematic (ngspice, kit models) unless a note says otherwise.
 
-## bias
+## 1. bias
 
 - **Wells forward-biased through the supply ramp with vgb held high.**
   Symptom: in the bias block's ramp bench, with 250 µm of bulk-driven load,
@@ -37,7 +37,7 @@ the schematic (ngspice, kit models) unless a note says otherwise.
   in the simulator options of every bench (1 TΩ from each node to ground,
   1 pA at 1 V); the operating point then converges directly, with hold low.
 
-## cdu
+## 2. cdu
 
 - **First-stage gain of 3 to 5.** Cause: the lv nMOS output conductance is
   1.5 to 5 µS at 4 µA even at l = 2 µm, and the first stage's output sits only
@@ -53,7 +53,7 @@ the schematic (ngspice, kit models) unless a note says otherwise.
   PUC cascodes on the tails and larger compensation (0.12 → 0.16 pF on p,
   0.08 → 0.12 pF on n).
 
-## ota3 and outmirror
+## 3. ota3 and outmirror
 
 - **HD2 0.95% at 88 mV peak.** Cause: the body effect's curvature (gm falls
   as the source-well forward bias shrinks). Fix: a third leg, bulk on z and
@@ -71,14 +71,14 @@ the schematic (ngspice, kit models) unless a note says otherwise.
   before `method=gear reltol=1e-4`; the block decks and the sign-off
   configuration carry those options.
 
-## Top level
+## 4. Top level
 
 - **First whole-filter AC at tt (signoff sim ac, tt):** f0(1) 1.055 MHz and
   Q(1) 1.11 with C1 2.9 pF and C2 3.3 pF (OTA3's unit gm is 26.3 µS, not the
   design point's 27.5 µS). C1 3.0 pF and C2 2.93 pF in all give f0(1)
   1.102 MHz at tt.
 
-## Benches (ngspice's control language)
+## 5. Benches (ngspice's control language)
 
 - `>` and `<` in a control expression are redirections: comparisons are
   written `gt` and `lt`. `$n.txt` reads a variable named `n.txt`: file names
@@ -86,13 +86,13 @@ the schematic (ngspice, kit models) unless a note says otherwise.
   the control section can use: measures stand in the control section. Each
   `.noise` makes two plots, the spectra in the first.
 
-## Second stage: corners, mismatch and the drawn OTA3
+## 6. Second stage: corners, mismatch and the drawn OTA3
 
 Figures below are from `signoff sim` runs of single benches made while
 designing (schematic unless a note says extracted). The sign-off figures are
 in the README.
 
-### n conveyor and THD (R10, R11)
+### 6.1 n conveyor and THD (R10, R11)
 
 - **Attempt 1, the first circuit.** THD −41.3 dB at ff_hot and −36.6 dB in
   mismatch sample 7 (ff_hot, n = 4). Cause: v(n) carried a second harmonic
@@ -122,7 +122,7 @@ in the README.
   largest remaining term under mismatch. The lowpass output (no row) reads
   as poor as −35.9 dB under mismatch at ff_hot.
 
-### Power-on hold (R12, R21)
+### 6.2 Power-on hold (R12, R21)
 
 - **The timer fails a slow ramp.** With a 200 µs ramp at tt, the old timer
   released the hold at 0.296 V against a bias-alive level of 0.688 V, a margin
@@ -142,7 +142,7 @@ in the README.
   before the vbn switch. The slow bench takes 20 ns steps at most (50 ns
   stopped at ff_cold, 100 ns at ss_cold).
 
-### Headroom (R13)
+### 6.3 Headroom (R13)
 
 `make headroom` prints vds − vdsat of every current source and cascode at
 n = 4 and the five corners. The negatives left, in mV (tt, ss_cold, ss_hot,
@@ -164,7 +164,7 @@ The vbn low cascodes under the n conveyor's output copies are gone (attempt 2
 above); the ones under its mirror stay. The figures are from `make headroom`
 on the committed design (schematic OTA3 in that deck).
 
-### OTA3 drawn
+### 6.4 OTA3 drawn
 
 - **Supply ripple into xp.** The first extraction passed 7.2 and 48 nA to xp
   per 10 mV on vdd (n = 1 and 4) against 2.5 and 8.7 nA on the schematic.
@@ -196,14 +196,14 @@ on the committed design (schematic OTA3 in that deck).
   `signoff sim ... startup`, OTA3 extracted) in 4 minutes a corner. The bench
   now takes 10 ns steps.
 
-### Sign-off figures of this stage
+### 6.5 Sign-off figures of this stage
 
 The README's results table is from one `signoff run signoff/coaxtune.toml`
 on the merged design, with OTA3 extracted. THD meets its row with 6.1 dB of
 margin at the worst corner (−46.1 dB, ff_hot), and the mismatch row with
 0.2 dB (−40.2 dB, ff_hot sample 4), short of the 3 dB aim.
 
-### Crossings
+### 6.6 Crossings
 
 `make crossings` ran once on this design, with OTA3 extracted and the other
 cells as schematics (6 min on 8 cores). It ran each block's shortest bench and
@@ -243,7 +243,7 @@ drain current of a device inside OTA3 (@n.xo.xu1.xmz...), which the extracted
 netlist renames. The probe and its figure gm_per_id are gone, so the block
 run now serves the extracted OTA3 too, and the run above is the second.
 
-## Band-select logic and flow
+## 7. Band-select logic and flow
 
 `rtl/band_select.sv` is the thermometer decoder; `tb/band_select_tb.sv`
 checks it against a reference model written as n > k, at each code after the
@@ -295,7 +295,7 @@ Failures met:
 - R25 shown: with the clock and pin delays removed from the routed SDC,
   OpenSTA prints INF slack at every output and report.py exits 1.
 
-## Model
+## 8. Model
 
 `coaxtune/model.py` is eq. (3) to (5) solved as three node equations (X, n,
 z) at each frequency, with every term taken from a block run at the corner
@@ -311,7 +311,7 @@ The bench (`python3 -m coaxtune.model bench`) runs those decks and the whole
 filter's AC (benches/ac.sp) on the netlist that signoff hands it, and prints
 f0_err_pct for each state.
 
-### Agreement
+### 8.1 Agreement
 
 `signoff sim signoff/coaxtune.toml model --samples 0 -j 2`, one run per
 corner pair, OTA3 extracted, the other blocks schematic. f0_err_pct, model
@@ -348,7 +348,7 @@ model's |ibp| and |ilp| over the transistors' |ibp| in the four states.
 C1 comes to 2.97 pF and C2 to 3.18 pF in all at tt, n = 1 (the top level's
 comment estimates 3.0 and 2.93 pF; its z estimate predates the extraction).
 
-### Switches (R17)
+### 8.2 Switches (R17)
 
 The ota3 block run prints unit 1's TG drop in each state and, at n = 4, gm
 again with unit 4's TG gates a quarter of the rail weaker on each side. The
@@ -370,7 +370,7 @@ f0). At ff_hot g_off is negative: the three off units take 0.11 µS, 0.43% of
 gm_n1, from n = 1 (the fit's residual there is 0.13%). Its cause was not
 traced.
 
-### Supply injection (R2)
+### 8.3 Supply injection (R2)
 
 The model's psr_pct (vmid's ripple into OTA3's reference and both conveyors'
 references, and OTA3's own supply path into xp) against the ac bench's, tt:
@@ -379,7 +379,7 @@ the other corners (0.35 to 0.48 against 0.72 to 0.83% at n = 1). The model
 reads low by 0.16 to 0.59 points: the conveyors' and the output mirror's own
 supply paths have no block run and are not in it. No row judges it.
 
-### Monte Carlo (`make mc`)
+### 8.4 Monte Carlo (`make mc`)
 
 10 000 samples of the model at tt, seed 20261224. gm spreads from 20
 fixed-seed mismatch samples of the ota3 block run at tt (`signoff sim
@@ -401,7 +401,7 @@ the output of `make mc` on the committed design (5 min 56 s on two cores:
 the model bench at tt, the 20-sample mismatch run, 9 s for the 10 000
 samples); the same steps run by hand before it gave the same figures.
 
-### Circuit fault of the model (R23)
+### 8.5 Circuit fault of the model (R23)
 
 tests/faults/bias_ref_wide.patch draws the bias's pMOS reference xmp0 at
 w = 4u. Checked by hand first: `signoff sim signoff/coaxtune.toml ac model
