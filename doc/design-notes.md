@@ -121,6 +121,39 @@ in the README.
   mismatch between the output copies stays with degeneration. It is the
   largest remaining term under mismatch. The lowpass output (no row) reads
   as poor as −35.9 dB under mismatch at ff_hot.
+- **thd_mc missed once the decoder came from the flow.** The clean-clone CI
+  run of 24 December 2026 (commit f0325f3) gave −39.25 dB in sample 10 at
+  ff_hot, n = 4 (limit −40 dB; nominal −46.1 dB). The design had not changed,
+  but the routed band_select adds devices, and the same fixed seeds then
+  gave other mismatch values (sample 4 went from −40.2 to −44.0 dB): the
+  0.2 dB of margin did not survive a new draw. The miss is the second harmonic (−40.1 dB at n = 4,
+  −42.8 dB at n = 1). Reruns of that sample with the kit's mismatch switched
+  off (mm_ok = 0) in one group of devices at a time gave, at n = 1, HD2 of
+  −51.5 dB without the cdu's mismatch, −47.7 dB without the bias's, and
+  −53.3 dB without the bias's current references alone (xmn0, xmn1, xmp0 and
+  their cascodes). The n conveyor's output copies alone gave −53.2 dB.
+- **Attempt 6, the references at l = 4u.** xmn1 and xmn2 at w = 2u, l = 4u
+  (four times NU's area). thd_mc met at −42.2 dB and thd at −50.5 dB
+  (`signoff sim ... thd --corner ff_hot`, OTA3 extracted). But the longer
+  devices carry more current than NU: supply 206.7 µA at tt (was 183.8) and
+  f0(1) 1.430 MHz at ff_cold. The gain came from the current, as attempt 7
+  showed. Reverted.
+- **Attempt 7, four unit devices in each reference chain.** xmn1, xmn2,
+  their cascodes and xmp0, xmp2 as four NU or PU units at 8 µA, with the
+  resistors at a quarter. Mismatch of the references halves, the currents
+  stay. thd −43.1 dB and thd_mc −40.01 dB (sample 5) at ff_hot, worse than
+  the committed design. Reverted.
+- **Attempt 8, 25% more current in every pMOS tail.** xmn1 and xmn2 at
+  w = 1.25u. thd −50.0 dB and thd_mc −42.3 dB (sample 5) at ff_hot, and ac,
+  stab and supply met their rows at the five corners. But f0(1) rises to
+  1.166 MHz at tt and 1.441 MHz at ff_cold (row 1.5 MHz), and the supply to
+  218 µA at tt. steps, startup, noise, the model and the comments' headroom
+  figures were not rerun, so it is not committed. THD at ff_hot follows the
+  tails' current more than their matching. The next step is this current
+  with C1 and C2 retuned for f0(1) = 1.10 MHz at tt.
+
+thd_mc stands in signoff/pending with its figure from the CI run (−39.25 dB)
+after these attempts.
 
 ### 6.2 Power-on hold (R12, R21)
 
