@@ -86,7 +86,7 @@ fix or the reason for none, and the test or run with its result.
      - THD fails under mismatch: 5 of 7 samples at ff_hot, worst −36.3 dB; the nominal figure came from two HD2 terms cancelling.
      - high
      - The R10 repair takes the copies out of triode, so a threshold mismatch no longer makes a large HD2. About 10 nA of mismatch HD2 between the copies remains unexplained.
-     - Row thd_mc, 10 fixed-seed samples at ff_hot: every sample met, worst −40.2 dB (sample 4). The 3 dB margin that was aimed at is not reached; the design notes record five attempts.
+     - Row thd_mc, 10 fixed-seed samples at ff_hot: missed in the clean-clone CI run with the routed decoder, −39.25 dB in sample 10 (−40.2 dB at worst before, sample 4). It stands in signoff/pending; the design notes record eight attempts and a bisection of the mismatch by block.
    * - R12
      - The power-on hold does not assert for a slow supply ramp: it releases at 0.31 to 0.43 V.
      - high
