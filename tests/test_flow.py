@@ -20,7 +20,7 @@ def load(name):
 report  = load("report")
 netlist = load("netlist")
 
-STA     = (CASES / "flow_sta_slow.log").read_text()
+STA     = (CASES / "flow_sta_slow.txt").read_text()
 DRC_TWO = "violation type: Short\n  srcs: net1 net2\nviolation type: Metal2.S\n  srcs: net3\n"
 ROUTE_0 = "[INFO DRT-0199]   Number of violations = 4.\n[INFO DRT-0199]   Number of violations = 0.\n"
 ROUTE_2 = "[INFO DRT-0199]   Number of violations = 2.\n"
@@ -111,9 +111,9 @@ def test_missing_report_exits_nonzero(tmp_path, capsys):
     (tmp_path / "route.log").write_text(ROUTE_0)
     (tmp_path / "ant.log").write_text(ANT_0)
     args = ["report.py", str(tmp_path / "drc.rpt"), str(tmp_path / "route.log"), str(tmp_path / "ant.log")]
-    assert report.main(args + [f"slow={CASES / 'flow_sta_slow.log'}"]) == 0
+    assert report.main(args + [f"slow={CASES / 'flow_sta_slow.txt'}"]) == 0
     assert report.main(args + [f"slow={tmp_path / 'absent.log'}"]) == 1
-    assert report.main(args + [str(CASES / "flow_sta_slow.log")]) == 1
+    assert report.main(args + [str(CASES / "flow_sta_slow.txt")]) == 1
     assert report.main(args) == 2
 
 

@@ -158,7 +158,7 @@ def test_vmid_ripple_through_ota3_reference_is_n_gm_v():
 
 #---- block runs: broken input must fail --------------------------------------------------
 
-@pytest.mark.parametrize("name", ["model_garbled.log", "model_repeated.log", "model_nan.log", "absent.log"])
+@pytest.mark.parametrize("name", ["model_garbled.txt", "model_repeated.txt", "model_nan.txt", "absent.log"])
 def test_broken_block_run_fails(name):
     with pytest.raises(m.ModelError):
         m.read_figures(CASES / name)
