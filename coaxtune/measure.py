@@ -4,6 +4,7 @@
 """python3 -m coaxtune.measure ac|steps|thd|stab DIR  (a bench's post step)"""
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -222,6 +223,27 @@ def phase_margin(freq, loop_gain):
     if outside:
         raise MeasureError(f"a phase margin of {outside[0]:.1f} deg lies outside (-180, 180]: the probe's data are not a loop's")
     return min(margins)
+
+
+# a figure as a deck or post step prints it
+FIGURE_LINE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s+=\s+(\S+)\s*$")
+
+
+def parse_figures(text):
+    """{name: [values]} from 'name = number' lines; a line of that form whose
+    value is not a number fails."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if not match:
+            continue
+        name, word = match.groups()
+        try:
+            value = float(word)
+        except ValueError:
+            raise MeasureError(f"'{line.strip()}': not a number") from None
+        figures.setdefault(name, []).append(value)
+    return figures
 
 
 def worst(values, pick):

@@ -28,29 +28,22 @@ class ModelError(Exception):
 
 #---- block-run figures ----------------------------------------------------------
 
-FIGURE = re.compile(r"^([a-z][a-z_0-9]*) = (\S+)\s*$")
-
-
 # 'name = number' lines of an ngspice log, each name once
 def read_figures(path):
     path = Path(path)
     if not path.is_file():
         raise ModelError(f"{path}: no such file")
+    try:
+        printed = measure.parse_figures(path.read_text(errors="replace"))
+    except measure.MeasureError as error:
+        raise ModelError(f"{path}: {error}") from None
     figures = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = FIGURE.match(line.strip())
-        if not match:
-            continue
-        name, word = match.groups()
-        try:
-            value = float(word)
-        except ValueError:
-            raise ModelError(f"{path}: {name} = {word!r} is not a number") from None
-        if not math.isfinite(value):
-            raise ModelError(f"{path}: {name} is not finite")
-        if name in figures:
+    for name, values in printed.items():
+        if len(values) > 1:
             raise ModelError(f"{path}: {name} printed twice")
-        figures[name] = value
+        if not math.isfinite(values[0]):
+            raise ModelError(f"{path}: {name} is not finite")
+        figures[name] = values[0]
     if not figures:
         raise ModelError(f"{path}: no figures")
     return figures

@@ -3,11 +3,10 @@
 #-------------------------------------------------------------------------------
 """python3 -m crossings.collect build/crossings/spec"""
 
-import re
 import sys
 from pathlib import Path
 
-from coaxtune.measure import MeasureError, worst
+from coaxtune.measure import MeasureError, parse_figures, worst
 
 #---- figures and what holds them ----------------------------------------------
 # each the worst its run printed, 'miss' where it breaks what holds it
@@ -31,26 +30,6 @@ FIGURES = [
 ]
 
 #---- reading the runs ---------------------------------------------------------
-LINE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s+=\s+(\S+)\s*$")
-
-
-def parse_figures(text):
-    """{name: [values]} from 'name = number' lines; a line of that form whose
-    value is not a number fails."""
-    figures = {}
-    for line in text.splitlines():
-        match = LINE.match(line)
-        if not match:
-            continue
-        name, word = match.groups()
-        try:
-            value = float(word)
-        except ValueError:
-            raise MeasureError(f"'{line.strip()}': not a number") from None
-        figures.setdefault(name, []).append(value)
-    return figures
-
-
 def run_figures(folder):
     """The figures one run printed, its deck's log and its post step's."""
     logs = [folder / "run.log", folder / "post.log"]
