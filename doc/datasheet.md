@@ -270,7 +270,8 @@ virtual clock with input and output delays stands for the demodulator logic,
 so that every path is timed, and a slack that is not finite fails.
 cells/band_select.spice is written from the routed netlist by
 flow/netlist.py, and signoff's rebuilt check holds it equal to the flow's.
-The table below gives the figures of the flow run made while building it.
+The table below gives the figures of the flow run in the clean-clone CI run
+of commit 230364a. The skew figures are OpenSTA's from the same run.
 
 | figure | slow, 1.08 V 125 °C | fast, 1.32 V −40 °C | limit |
 |---|---|---|---|
@@ -284,12 +285,12 @@ The table below gives the figures of the flow run made while building it.
 
 Each fault is a patch that signoff applies to a copy. Its first lines say
 that it is a deliberate test bug. The table below lists the four and the
-check that catches each.
+check that caught each in the clean-clone CI run of commit 230364a.
 
 | fault | slip | caught by |
 |---|---|---|
 | cdu_comp_third | the n conveyor's compensation capacitor at a third of its area | row pm (27° at ff_cold) |
-| bias_ref_wide | the bias's pMOS reference at twice its width, so that every tail halves and the model's block runs see it | row f0_n1 (0.70 MHz at ss_hot, model 0.70 MHz) |
+| bias_ref_wide | the bias's pMOS reference at twice its width, so that every tail halves and the model's block runs see it | row f0_n1 (0.699 MHz at ss_hot; the model gave 0.699 MHz in a hand run of the patched copy) |
 | ota3_well_short | one unit's z well drawn joined to its vmid well | LVS of signoff/ota3.toml |
 | logic_en1_xor | en1 decoded with an exclusive or | row logic_bench (10 failures) |
 
