@@ -6,9 +6,9 @@
 *---- nMOS reference -----------------------------------------------------------
 * ibias through 5 NU + 5 NUC; the pin is vbnc
 * rbn: 10 uA x 15.7 kOhm puts NU's drain near 0.17 V in every copy
-* NU is up to 28 mV into triode at tt, ss_hot and ff_hot (make headroom);
-* its copies sit within 26 mV of the reference's vds, and NUC keeps their
-* output resistance
+* NU is up to 28 mV into triode (ff_hot) and its copies up to 31 mV
+* (make headroom), the canary and the delay's sink aside, which run in
+* triode by design; NUC keeps their output resistance
 xrin   ibias  vbnc   vss     rppd          w=2u    l=1u    b=0
 xrbn   vbnc   vbn_r  vss     rppd          w=1u    l=61u   b=0
 xmnc0  vbn_r  vbnc   nr   vss  sg13_lv_nmos  w=5u  l=0.5u  ng=5
@@ -25,16 +25,20 @@ xcbn   vbn    vss    cap_cmim                w=20u l=20u
 xcbnc  vbnc   vss    cap_cmim                w=20u l=20u
 
 *---- pMOS reference -----------------------------------------------------------
-* NU + NUC sink 2 uA from PU + PUC; rbp 50 kOhm puts vbpc 0.1 V under vbp
-* PU is 14 to 53 mV into triode at every corner (make headroom). Harmless:
-* each copy's PUC puts its PU at the reference's vds (within 2 mV), so the
+* 1.25 NU + NUC sink 2.5 uA from PU + PUC; rbp 40 kOhm puts vbpc 0.1 V
+* under vbp
+* PU is 19 to 61 mV into triode at every corner (make headroom). Harmless:
+* each copy's PUC puts its PU within 4 mV of the reference's vds, so the
 * copies match, and PUC keeps the output resistance. A larger drop would
-* push the PUC cascodes of ota3's tails (46 mV left at ss_hot) and of
-* outmirror (16 mV left at ff_hot) out of saturation instead.
+* push the PUC cascodes of ota3's tails (18 mV left at ss_hot) out of
+* saturation instead. outmirror's xm diode cascode is 6 mV into triode at
+* ff_hot already.
 * off in hold (vbn at vss), vbp parked at vdd
-xmn1   n1     vbn    vss  vss  sg13_lv_nmos  w=1u  l=2u    ng=1
+* w=1.25u: 2.5 uA, a quarter more in every pMOS tail, for THD under
+* mismatch at ff_hot (design notes, attempt 9)
+xmn1   n1     vbn    vss  vss  sg13_lv_nmos  w=1.25u l=2u   ng=1
 xmnc1  vbpc   vbnc   n1   vss  sg13_lv_nmos  w=1u  l=0.5u  ng=1
-xrbp   vbp    vbpc   vss     rppd          w=0.5u  l=98u   b=0
+xrbp   vbp    vbpc   vss     rppd          w=0.5u  l=78.4u b=0
 xmpc0  vbp    vbpc   pr   vdd  sg13_lv_pmos  w=2u  l=0.5u  ng=1
 xmp0   pr     vbp    vdd  vdd  sg13_lv_pmos  w=2u  l=2u    ng=1
 xpup   vbp    holdb  vdd  vdd  sg13_lv_pmos  w=1u  l=0.13u ng=1
@@ -79,20 +83,20 @@ xrr5   vr4    vref   vss     rppd          w=0.5u  l=98u   b=0
 xcr1   vref   vss    cap_cmim                w=36u l=36u
 
 *---- replica of the bulk-driven devices ---------------------------------------
-* own pMOS reference, built like vbp/vbpc with no other load
+* own pMOS reference, built like vbp/vbpc with no other load, 2.5 uA
 * On in hold too (vbn_r): its current is up at release, and the
 * startup_slow bench reads the bias's alive level from its share of ibias.
-xmn2   n2     vbn_r  vss  vss  sg13_lv_nmos  w=1u  l=2u    ng=1
+xmn2   n2     vbn_r  vss  vss  sg13_lv_nmos  w=1.25u l=2u   ng=1
 xmnc2  vbpcr  vbnc   n2   vss  sg13_lv_nmos  w=1u  l=0.5u  ng=1
-xrbr   vbpr   vbpcr  vss     rppd          w=0.5u  l=98u   b=0
+xrbr   vbpr   vbpcr  vss     rppd          w=0.5u  l=78.4u b=0
 xmpc2  vbpr   vbpcr  pr2  vdd  sg13_lv_pmos  w=2u  l=0.5u  ng=1
 xmp2   pr2    vbpr   vdd  vdd  sg13_lv_pmos  w=2u  l=2u    ng=1
-* 2 uA into an 8 um BD device, well at vmid, drain at an nMOS Vgs
+* 2.5 uA into an 8 um BD device, well at vmid, drain at an nMOS Vgs
 xmpr   ps1    vbpr   vdd  vdd  sg13_lv_pmos  w=2u  l=2u    ng=1
 xmprc  srep   vbpcr  ps1  vdd  sg13_lv_pmos  w=2u  l=0.5u  ng=1
 xrep   drep   vgb    srep vmid sg13_lv_pmos  w=8u  l=0.5u  ng=2
 xmnd   drep   drep   vss  vss  sg13_lv_nmos  w=1u  l=1u    ng=1
-* hold: srep sinks the replica's 2 uA, its well stays reversed while vmid lags
+* hold: srep sinks the replica's 2.5 uA, its well stays reversed while vmid lags
 xpds   srep   hold   vss  vss  sg13_lv_nmos  w=0.5u l=0.13u ng=1
 
 *---- gate-drive amplifier -----------------------------------------------------
@@ -115,11 +119,11 @@ xcg    vgb    vss    cap_cmim                w=52u l=52u
 xpdg   vgb    hold   vss  vss  sg13_lv_nmos  w=1u  l=0.13u ng=1
 
 *---- power-on hold: level detector --------------------------------------------
-* A canary copy of the pMOS reference with 0.3 V in place of 0.1 V across
+* A canary built like the pMOS reference, 0.3 V in place of 0.1 V across
 * its resistor needs more supply than any bias branch; ok goes high once
 * it carries 0.80-0.86 of its current (in hold), low again below 0.46-0.49
-* (after release): 0.07-0.16 V above the bias's alive level, in DC sweeps
-* at the five corners.
+* (after release). Row release_slow holds its margin over the bias's alive
+* level.
 * canary: 2 uA
 xkn    k1     vbn_r  vss  vss  sg13_lv_nmos  w=1u  l=2u    ng=1
 xknc   kc     vbnc   k1   vss  sg13_lv_nmos  w=1u  l=0.5u  ng=1

@@ -27,16 +27,15 @@ xom    vdd vss vbp vbpc vbn vbnc zc xm ibp ilp outmirror
 * R1, X to n: 60 kOhm at typical, 233 squares of 1 um
 * large R1 eases the n conveyor's Zin budget
 xr1  x  n    vss  rppd      w=1u     l=233.3u  b=0
-* C1 at X: 3.0 pF in all at typical; the MIM is 2.85 pF, the rest X's
-* devices, R1's own capacitance and wiring
-* C2 at z: 2.93 pF in all at typical on the schematic; the MIM is 2.73 pF,
-* the rest the units' z wells and lead caps, the conveyor's drains and
-* wiring. The extracted OTA3 adds to z: about 3.18 pF in all at tt (model).
-* Set from the first whole-filter AC at tt (f0(1) 1.055 MHz, Q(1) 1.11 with
-* 2.9 and 3.3 pF): C1 and C2 down 8% for f0(1) = 1.10 MHz, C1/C2 up 17% for
-* Q(1) = 1.2, the design point.
-xc1  x  vss       cap_cmim  w=43.5u  l=43.5u
-xc2  z  vss       cap_cmim  w=42.6u  l=42.6u
+* C1 at X: the MIM is 2.79 pF at typical, with X's devices, R1's own
+* capacitance and wiring beside it
+* C2 at z: the MIM is 3.19 pF at typical, with OTA3's input (0.34 pF,
+* extracted), the z wells, the conveyor's drains and wiring beside it
+* Retuned when the tails' current rose a quarter (design notes 6.1,
+* attempt 9): C1 down 2% and C2 up 17% for f0(1) = 1.10 MHz and
+* Q(1) = 1.2 at tt, the design point, with OTA3 extracted.
+xc1  x  vss       cap_cmim  w=43.06u l=43.06u
+xc2  z  vss       cap_cmim  w=46.05u l=46.05u
 
 *---- estimated loads of the top nets ------------------------------------------
 * z: four z-side BD n-wells (about 18 fF each from the kit's n-well diode)

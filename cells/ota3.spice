@@ -6,9 +6,9 @@
 .subckt ota3_unit vdd vss vmid vgb vbp vbpc vbn vbnc z xp xm en enb
 
 *---- tail ---------------------------------------------------------------------
-* 7 PU + 7 PUC, 14 uA: 12 for the pair, 2 for xms
+* 7 PU + 7 PUC, 17.5 uA: 15 for the pair, 2.5 for xms
 * PUC's drain may fall to vdd-0.35 V; cs sits at vmid + 0.1 V*vdd/1.2 V, so
-* PUC stays 45 mV or more above vdsat (least at ss_hot, make headroom)
+* PUC stays 18 mV or more above vdsat (least at ss_hot, make headroom)
 xmt   t1   vbp   vdd  vdd   sg13_lv_pmos  w=14u   l=2u    ng=7
 xmtc  t2   vbpc  t1   vdd   sg13_lv_pmos  w=14u   l=0.5u  ng=7
 * TG in series with the tail: its on-resistance stays out of gm
@@ -19,7 +19,7 @@ xgp   t2   enb   cs   vdd   sg13_lv_pmos  w=8u    l=0.2u  ng=2
 xgn   t2   en    cs   vss   sg13_lv_nmos  w=1u    l=0.2u  ng=1
 
 *---- bulk-driven pair ---------------------------------------------------------
-* 24 um at 0.25 uA/um, 6 uA each; gmb/Id about 4.3 /V at tt
+* 24 um at 0.31 uA/um, 7.5 uA each; gmb/Id about 4.1 /V at tt
 * own n-wells: z (in every state) and vmid
 xmz   dz   vgb   cs   z     sg13_lv_pmos  w=24u   l=0.5u  ng=4
 xmm   dm   vgb   cs   vmid  sg13_lv_pmos  w=24u   l=0.5u  ng=4
@@ -30,9 +30,9 @@ xmm   dm   vgb   cs   vmid  sg13_lv_pmos  w=24u   l=0.5u  ng=4
 xms   vss  vgb   cs   z     sg13_lv_pmos  w=6u    l=0.5u  ng=2
 
 *---- nMOS loads ---------------------------------------------------------------
-* low-voltage cascode diodes, slice 0.5u x 1u per 1.5 uA
-* dense enough to keep dzc saturated except at ff_hot (33 mV into triode
-* there, make headroom; the extracted gm ratio there is still 1.003)
+* low-voltage cascode diodes, slice 0.5u x 1u per 1.9 uA
+* dense enough to keep dzc saturated except at ff_hot (7 mV into triode
+* there, make headroom)
 * small gates for a fast dz/dm pole; l=1u for matching
 * cascode slice 1u x 0.5u: a 2u cascode added 0.5 deg at 2.2 MHz, 85 C
 * every copy in whole slices
@@ -45,12 +45,12 @@ xdmc  dm   vbnc  dm1  vss   sg13_lv_nmos  w=4u    l=0.5u  ng=4
 * pair drain
 xn1   n1   dz    vss  vss   sg13_lv_nmos  w=2u    l=1u    ng=4
 xn1c  xp   vbnc  n1   vss   sg13_lv_nmos  w=4u    l=0.5u  ng=4
-* dm copy 1:4 into pm, 1.5 uA
+* dm copy 1:4 into pm, 1.9 uA
 xn2   n2   dm    vss  vss   sg13_lv_nmos  w=0.5u  l=1u    ng=1
 xn2c  pm   vbnc  n2   vss   sg13_lv_nmos  w=1u    l=0.5u  ng=1
 
 *---- pMOS mirror --------------------------------------------------------------
-* low-voltage cascode diode, slice 0.5u x 0.3u per 1.5 uA
+* low-voltage cascode diode, slice 0.5u x 0.3u per 1.9 uA
 * l=0.3u: a fast pm pole with six slices on it
 * cascode slice 2u x 0.5u, wide for a low Vsg (vbpc = vbp - 0.1 V)
 xpm   pm1  pm    vdd  vdd   sg13_lv_pmos  w=0.5u  l=0.3u  ng=1
@@ -60,7 +60,7 @@ xpo   po1  pm    vdd  vdd   sg13_lv_pmos  w=2u    l=0.3u  ng=4
 xpoc  xp   vbpc  po1  vdd   sg13_lv_pmos  w=8u    l=0.5u  ng=4
 
 *---- lowpass output xm --------------------------------------------------------
-* quarter-scale difference, 1.5 uA: one slice of pm, one of dz
+* quarter-scale difference, 1.9 uA: one slice of pm, one of dz
 * zero quiescent, both signs
 xp2   p21  pm    vdd  vdd   sg13_lv_pmos  w=0.5u  l=0.3u  ng=1
 xp2c  xm   vbpc  p21  vdd   sg13_lv_pmos  w=2u    l=0.5u  ng=1

@@ -17,12 +17,12 @@ in each cell file; this page holds only what crosses a block's edge.
 ## 2. Unit devices (copy the geometry; scale by ng or by repeated devices)
 
 - PU, pMOS current unit: `sg13_lv_pmos w=2u l=2u`, source at vdd, gate vbp:
-  2 µA. Its cascode PUC: `sg13_lv_pmos w=2u l=0.5u`, gate vbpc.
+  2.5 µA. Its cascode PUC: `sg13_lv_pmos w=2u l=0.5u`, gate vbpc.
 - NU, nMOS current unit: `sg13_lv_nmos w=1u l=2u`, source at vss, gate vbn:
   2 µA. Its cascode NUC: `sg13_lv_nmos w=1u l=0.5u`, gate vbnc.
 - BD, bulk-driven pMOS: `sg13_lv_pmos l=0.5u`, gate vgb, each in its own
-  n-well (its bulk is its input), at 0.25 µA per µm of width. `bias` sets vgb
-  so that a BD device whose well is at vmid and which carries 0.25 µA/µm has
+  n-well (its bulk is its input), at 0.31 µA per µm of width. `bias` sets vgb
+  so that a BD device whose well is at vmid and which carries 0.31 µA/µm has
   its source 100 mV (scaled with vdd/1.2 V) above vmid. Every BD device in the
   IP runs at that density, so its source sits about 100 mV above its well.
 
@@ -32,13 +32,13 @@ in each cell file; this page holds only what crosses a block's edge.
   comes out of x as −i (a CCII−; the sign only inverts the bandpass output).
 - `cdu`, n conveyor: n is a virtual ground at vmid; the current In that R1
   pushes into n is pulled out of z (i_out(z) = −In), and the conveyor sinks
-  I_Q,bp + In (I_Q,bp about 4 µA) from zc.
+  I_Q,bp + In (I_Q,bp about 5 µA) from zc.
 - `ota3`: i_out(xp) = +n·gmb·(v(z) − v(vmid)); xp drives X. xm carries the
   lowpass current at quarter scale, push-pull with no quiescent:
   i_out(xm) = +n·gmb·(v(z) − v(vmid))/4 = I_LP/4. A full-scale xm would
   have needed 108 to 120 µA against OTA3's 100 µA budget.
 - `outmirror`: holds zc and xm a gate-source drop below vdd. zc → ibp is
-  1:1, so ibp = I_Q,bp + In (4 µA quiescent) into the next stage's nMOS
+  1:1, so ibp = I_Q,bp + In (5 µA quiescent) into the next stage's nMOS
   mirror. At xm it adds a 2 µA sink and mirrors 1:4, so ilp = 8 µA − I_LP:
   the lowpass output has the quiescent and scale of the architecture, with
   its sign inverted (the next stage sees it as a current either way).
@@ -96,7 +96,7 @@ The output mirror's pins; the bias lines are the shared nets.
 
 | pin | dir | meaning |
 |---|---|---|
-| zc | in | the n conveyor sinks I_Q,bp + In (about 4 µA plus the signal) from zc, which sits one pMOS Vsg below vdd |
+| zc | in | the n conveyor sinks I_Q,bp + In (about 5 µA plus the signal) from zc, which sits one pMOS Vsg below vdd |
 | xm | in | ota3's quarter-scale lowpass output; a 2 µA NU sink here gives the quiescent, so the diode carries 2 µA − I_LP/4 |
 | ibp | out | the current sunk from zc (1:1), sourced into the next stage's nMOS input mirror |
 | ilp | out | 4 × the xm diode's current = 8 µA − I_LP, sourced into the next stage's nMOS input mirror |

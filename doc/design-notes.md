@@ -110,7 +110,7 @@ in the README.
   the 10-sample ff_hot run met (worst −43.76 dB, sample 6, n = 4), but ng
   rose to 0.50 V at ss_cold and THD fell to −32.7 dB there (−37.8 dB at
   ss_hot).
-- **Attempt 5, the committed design.** 10 kΩ of rppd in each output copy's
+- **Attempt 5, the output stage kept since.** 10 kΩ of rppd in each output copy's
   source, w = 3u, 0.15 pF compensation. THD −45.4 dB or better at the five
   corners and phase margin 55.8° or more. Its own 10-sample ff_hot run was not
   made outside CI; row thd_mc judges it in the sign-off run.
@@ -151,9 +151,21 @@ in the README.
   figures were not rerun, so it is not committed. THD at ff_hot follows the
   tails' current more than their matching. The next step is this current
   with C1 and C2 retuned for f0(1) = 1.10 MHz at tt.
-
-thd_mc stands in signoff/pending with its figure from the CI run (−39.25 dB)
-after these attempts.
+- **Attempt 9, the committed design.** Attempt 8's current, with rbp and rbr
+  at 40 kΩ so that vbpc stays 0.1 V under vbp, and C1 and C2 retuned for
+  f0(1) = 1.10 MHz and Q(1) = 1.2 at tt (C1's MIM 43.06 µm square, C2's
+  46.05 µm square). Figures from `signoff sim` runs of one bench at one
+  corner, OTA3 extracted: thd −49.4 dB and thd_mc −41.3 dB (sample 5) at
+  ff_hot, thd −45.1 dB at ss_cold, f0(1) 1.101 MHz at tt, 0.885 MHz at
+  ss_hot and 1.361 MHz at ff_cold, phase margin 53.8° at ff_hot, supply
+  221.5 µA at tt. With rbp left at 50 kΩ (0.125 V) thd_mc read −42.15 dB,
+  but the OTA3 tails' cascodes left saturation at ss_hot (−1.8 mV in
+  `make headroom`), so the drop stays at 0.1 V. The ripple output rises
+  with the gm (psr 1.90% at tt, n = 4, against 1.66%), and ng in the n
+  conveyor rises to 0.47 V at ss_cold, which costs 4 dB of THD there.
+  The clean-clone CI run of commit 9a7914e met thd_mc at −41.31 dB
+  (sample 5) and thd at −45.1 dB at worst (ss_cold), and thd_mc left
+  signoff/pending.
 
 ### 6.2 Power-on hold (R12, R21)
 
@@ -178,24 +190,30 @@ after these attempts.
 ### 6.3 Headroom (R13)
 
 `make headroom` prints vds − vdsat of every current source and cascode at
-n = 4 and the five corners. The negatives left, in mV (tt, ss_cold, ss_hot,
-ff_cold, ff_hot), are these.
+n = 4 and the five corners. The table lists the negatives left on the
+design of attempt 9 (section 6.1), in mV, as tt, ss_cold, ss_hot, ff_cold
+and ff_hot where all five are given.
 
 | devices | worst figures | state |
 |---|---|---|
-| PU sources (bias, cdu tails and sources, ota3 tails) | −33, −14, −38, −31, −53 | kept: each copy's vds is within 2 mV of the reference's, so the copies match, and the PUC cascode keeps the output resistance |
-| NU sources (bias, outmirror) | −28 worst (xmn0, ff_hot) | kept for the same reason; copies within 26 mV of the reference |
-| bias reference cascode xmnc0 | −12 at ff_hot | open |
-| cdu p conveyor low cascodes xpoc | −34, −5, −53, −20, −66 | open: raising vbnc pushes xmnc0 and OTA3's xdzc and xdmc further in; a separate gate line is the proposed fix |
-| OTA3 xdzc, xdmc | −33 at ff_hot | open, as above |
-| cdu p conveyor mirror xpma, xpmb and output xpo | −25 to −34 at every corner | open |
-| cdu n conveyor mirror low cascode xnmac | −91 at ff_hot, −17 at ss_hot | open: stage-1 gain drops there |
-| cdu n conveyor mirror xnma | −7 at ff_hot, within 8 mV of saturation elsewhere | open |
+| PU sources (bias, cdu tails and sources, ota3 tails) | −42, −23, −49, −38, −61 | kept: each copy's PUC puts its PU within 4 mV of the reference's vds, so the copies match, and PUC keeps the output resistance |
+| NU sources (bias, outmirror) | −10, −2, −31, +1, −28 | kept for the same reason |
+| bias reference cascodes xmnc0, xmnc1, xmnc2 | −12 at ff_hot (xmnc0), −5 at ss_hot (xmnc1, xmnc2) | open |
+| cdu p conveyor low cascodes xpoc | −39, −10, −58, −24, −70 | open: raising vbnc pushes xmnc0 and OTA3's xdzc and xdmc further in; a separate gate line is the proposed fix |
+| cdu p conveyor mirror cascode xpmbc | −24 at ff_hot | open |
+| OTA3 xdzc, xdmc | −7 at ff_hot | open, as above |
+| OTA3 xn1, xn2, xpm, xp2 | −9, −3, −1 and −3 at ss_hot or ff_hot | open |
+| cdu p conveyor mirror xpma, xpmb and output xpo | −40 to −50 at every corner | open |
+| cdu n conveyor mirror low cascode xnmac | −76 at ff_hot, +4 at ss_hot | open: stage-1 gain drops there |
+| cdu n conveyor mirror xnma, xnmb | −9 to −14 at every corner | open |
+| outmirror xm diode cascode xp3c | −6 at ff_hot | open: in the diode branch, where it moves the 1:4 ratio a little |
 | hold detector canary | to −139 at ss_hot | by design: it needs more supply than any bias branch |
 
 The vbn low cascodes under the n conveyor's output copies are gone (attempt 2
 above); the ones under its mirror stay. The figures are from `make headroom`
-on the committed design (schematic OTA3 in that deck).
+on the design of attempt 9 (schematic OTA3 in that deck). The comparator's
+series stacks and the delay's sink run in triode by design and are not
+listed.
 
 ### 6.4 OTA3 drawn
 
@@ -231,50 +249,123 @@ on the committed design (schematic OTA3 in that deck).
 
 ### 6.5 Sign-off figures of this stage
 
-The README's results table is from one `signoff run signoff/coaxtune.toml`
-on the merged design, with OTA3 extracted. THD meets its row with 6.1 dB of
-margin at the worst corner (−46.1 dB, ff_hot), and the mismatch row with
-0.2 dB (−40.2 dB, ff_hot sample 4), short of the 3 dB aim.
+The README's results table is from the clean-clone CI run of commit
+9a7914e, with OTA3 extracted. THD meets its row with 4.9 dB of margin at the
+worst corner (−45.1 dB, ss_cold), and the mismatch row with 1.3 dB
+(−41.3 dB, ff_hot sample 5), short of the 3 dB aim. The first run of this
+stage, before attempt 9 of section 6.1, gave 6.1 dB (−46.1 dB, ff_hot) and
+0.2 dB (−40.2 dB, ff_hot sample 4).
 
 ### 6.6 Crossings
 
-`make crossings` ran once on this design, with OTA3 extracted and the other
-cells as schematics (6 min on 8 cores). It ran each block's shortest bench and
-the whole filter's ac, thd and stab at six crossings of the specification's
-ranges. The table below is the collector's output (crossings/collect.py), each
-figure the worst that its run printed. Every locked row is met at every
-crossing. The supply-ripple stretch is missed as at the corners (1.98% at
-ss, 1.08 V, −20 °C with bcs passives).
+`make crossings` ran on the design of attempt 9 (section 6.1), with OTA3
+extracted and the other cells as schematics (8.5 min on 8 cores). It ran each
+block's shortest bench and the whole filter's ac, thd and stab at six
+crossings of the specification's ranges. The table below is the collector's
+output (crossings/collect.py), each figure the worst that its run printed.
+Every locked row is met at every crossing. The supply-ripple stretch is
+missed as at the corners (2.35% at ss, 1.08 V, −20 °C with bcs passives).
+An earlier run on the design before attempt 9 also met every locked row.
 
 | bench | figure | worst | held to | ff 1.32 V −20 °C wcs | ff 1.08 V 85 °C bcs | ff 1.08 V 85 °C typ | ff 1.32 V 85 °C wcs | ss 1.08 V −20 °C bcs | ss 1.32 V 85 °C wcs |
 |---|---|---|---|---|---|---|---|---|---|
 | bias_op | vmid_v | max | | 0.66 | 0.54 | 0.54 | 0.66 | 0.54 | 0.66 |
-| bias_op | idd_ua | max | | 26.77 | 26.65 | 26.36 | 26.76 | 26.37 | 26.6 |
-| cdu_zin | zin_p_max_ohm | max | budget R5 1000 | 516.4 | 921.7 | 917.5 | 849.6 | 740.2 | 726.5 |
-| cdu_zin | zin_n_max_ohm | max | budget R5 3000 | 2976 | 4578 miss | 4830 miss | 4936 miss | 2858 | 4557 miss |
-| ota3_gm | gm_n1 | min | | 29.3 | 24.93 | 24.76 | 25.59 | 26.45 | 24.64 |
-| ota3_gm | ratio_gm4 | min | budget 0.95 to 1.05 | 1 | 1.003 | 1.004 | 1.003 | 1 | 0.9995 |
-| ac | f0_n1_mhz | | row f0_n1 0.8 to 1.5 | 0.9997 | 1.209 | 1.038 | 0.9253 | 1.249 | 0.9076 |
-| ac | f0_ratio | min | row ratio 1.7 to 2.2 | 1.989 | 1.997 | 1.996 | 1.994 | 1.986 | 1.985 |
-| ac | law | min | row law 0.85 to 1.1 | 0.9946 | 0.9986 | 0.9978 | 0.9969 | 0.9931 | 0.9923 |
-| ac | law | max | row law 0.85 to 1.1 | 0.9979 | 1.001 | 0.9995 | 0.9986 | 0.9973 | 0.9966 |
-| ac | psr_pct | max | row psr 5.0 | 1.487 | 1.855 | 1.654 | 1.396 | 1.98 | 1.43 |
-| thd | thd_db | max | row thd −40.0 | −58.37 | −46.28 | −50.14 | −50.73 | −49.26 | −57.3 |
-| thd | well_fwd_mv | max | row wells 400.0 | 192 | 167.6 | 171.7 | 192.9 | 173.6 | 198.6 |
-| stab | pm_deg | min | row pm 50.0 | 61.47 | 57.06 | 58.81 | 59.38 | 62.09 | 60.97 |
+| bias_op | idd_ua | max | | 28.21 | 27.99 | 27.72 | 28.16 | 27.95 | 28.14 |
+| cdu_zin | zin_p_max_ohm | max | budget R5 1000 | 496.4 | 784.6 | 774.9 | 698.2 | 777 | 659.8 |
+| cdu_zin | zin_n_max_ohm | max | budget R5 3000 | 2292 | 3294 miss | 3500 miss | 3602 miss | 2692 | 3366 miss |
+| ota3_gm | gm_n1 | min | | 34.14 | 29.11 | 28.96 | 30.19 | 30.55 | 29.2 |
+| ota3_gm | ratio_gm4 | min | budget 0.95 to 1.05 | 1 | 1.003 | 1.003 | 1.003 | 0.9999 | 0.9995 |
+| ac | f0_n1_mhz | min | row f0_n1 0.8 to 1.5 | 1.016 | 1.233 | 1.058 | 0.9469 | 1.261 | 0.9303 |
+| ac | f0_n1_mhz | max | row f0_n1 0.8 to 1.5 | 1.016 | 1.233 | 1.058 | 0.9469 | 1.261 | 0.9303 |
+| ac | f0_ratio | min | row ratio 1.7 to 2.2 | 1.99 | 1.997 | 1.996 | 1.994 | 1.987 | 1.986 |
+| ac | law | min | row law 0.85 to 1.1 | 0.995 | 0.9986 | 0.998 | 0.9972 | 0.9936 | 0.993 |
+| ac | law | max | row law 0.85 to 1.1 | 0.998 | 1 | 0.9996 | 0.9988 | 0.9974 | 0.9968 |
+| ac | psr_pct | max | row psr 5.0 | 1.649 | 2.139 | 1.908 | 1.561 | 2.347 | 1.662 |
+| thd | thd_db | max | row thd −40.0 | −57.98 | −53.69 | −54.64 | −51.09 | −50.75 | −53.9 |
+| thd | well_fwd_mv | max | row wells 400.0 | 179.5 | 155.4 | 159.6 | 179.9 | 161.9 | 184.9 |
+| stab | pm_deg | min | row pm 50.0 | 59.29 | 55.18 | 57.01 | 57.35 | 61.17 | 58.79 |
 
 The n conveyor's input impedance misses its budget (5% of R1, 3 kΩ, up to
-3·f0max) at the four hot crossings, by up to 4.9 kΩ at 9 MHz. The same block
-run at the five corners gives 3.5 kΩ at tt and 4.6 kΩ at ss_hot, so the miss
-comes from the THD repair (the degenerated output copies and the smaller
-compensation), not from the crossings. It is not mended. At 3.3 MHz, the
-highest f0, |Zin(n)| stays at 2.6 kΩ or less, and the selectivity rows at
-3·f0 hold with 2.1 dB to spare.
+3·f0max) at the four hot crossings, by up to 3.6 kΩ at 9 MHz. The same block
+run (`signoff sim crossings/crossings.toml cdu_zin`) gives 2.6 kΩ at tt,
+2.0 kΩ at ff_cold, 3.2 kΩ at ff_hot, 3.2 kΩ at ss_cold and 3.5 kΩ at
+ss_hot, so the miss comes from the THD repair (the degenerated output copies
+and the smaller compensation), not from the crossings. Before attempt 9 it
+reached 4.9 kΩ. It is not mended. The selectivity rows at 3·f0 hold at every
+corner.
 
 The first run failed in ota3_gm at every crossing. The block deck probed the
 drain current of a device inside OTA3 (@n.xo.xu1.xmz...), which the extracted
 netlist renames. The probe and its figure gm_per_id are gone, so the block
 run now serves the extracted OTA3 too, and the run above is the second.
+
+### 6.7 Supply-ripple stretch (R2)
+
+The stretch row asks for at most 1% of the input's output from 10 mV of
+ripple on vdd at f0. The 5% row has been met at every corner since the first
+circuit. Probe decks that drove the ripple into one path at a time (tt,
+n = 4, the design before attempt 9 of section 6.1, OTA3 extracted) split the
+bench's 1.66% into these parts. They add up to 1.45%, because the probes
+take the lines' loads off the bias.
+
+| path | share at n = 4 |
+|---|---|
+| OTA3's own supply path into xp | 1.33% |
+| the vbp line | 0.17% |
+| vmid | 0.11% |
+| outmirror | 0.05% |
+| the conveyors | 0.03% |
+
+Nearly all of OTA3's share comes through its pMOS mirror (pm to xpo), not
+its tails (0.04%). Its capacitive part is pm's wire capacitance to quiet
+nets, about 26 fF over the four units, which lets pm lag vdd. The 4:1 copy
+then puts about 4·s·C·v into xp. Its resistive part, about 0.4% at n = 4,
+does not change with frequency. Most of it is the limited output resistance
+of the xn2 sink into pm, since pm follows vdd.
+
+- **Attempt 1, OTA3's mirror at the array's centre (section 6.4).** The
+  first extraction passed 48 nA into xp per 10 mV at n = 4. With the mirror
+  at the centre and only vss and vdd tracks beside xp and pm it passed
+  23.9 nA, and psr read 1.87% at worst (ff_cold, n = 4).
+- **Attempt 2, a cancelling capacitor, not kept.** 52 fF of cap_cmim from
+  each unit's po1 to vss (xcp). po1 follows vdd, so xcp draws the pm term
+  back out of xpoc. Swept on the extraction at ff_cold, n = 4, before
+  attempt 9: 45 fF gave 1.043%, 55 fF 1.030% and 65 fF 1.104%. It was drawn
+  in the centre column's top row, and signoff/ota3.toml passed. psr at n = 4
+  fell from 1.87 to 1.03% at ff_cold and from 1.66 to 1.05% at tt. On the
+  design of attempt 9, whose gm is higher, it read 1.285% at ff_cold and
+  1.358% at tt. But the clean-clone CI run of commit 825fe20 failed row thd
+  at ss_hot, n = 1: −37.3 dB. Without xcp the same bench gives −45.95 dB
+  (`signoff sim ... thd --corner ss_hot`). Harmonic probes of the two runs
+  at n = 1 put the difference in OTA3's output: the second harmonic of
+  v(z) rose from −56.8 to −45.7 dB and that of v(X) from −46.8 to
+  −40.6 dB with xcp. The mechanism was not found in the time given. xcp
+  was taken out of the schematic and the layout.
+- **Attempt 3, larger vbp and vbpc capacitors, not kept.** xcbp and xcbpc at
+  28 µm squares (1.2 pF each) on top of attempt 2 gave 0.880% at ff_cold and
+  0.913% at tt before attempt 9. But the slower vbp line at the hold's
+  release let a bulk-driven source rise over its well: 394.1 mV at ff_cold
+  in the startup bench (row 400 mV), against 156.4 mV without. A design at
+  6 mV from a binding row was not taken.
+- **Attempt 4, a stiffer xn2 sink and xcp retuned, not kept.** On the design
+  of attempt 9 with xcp (before it was taken out), probe runs of the ac deck with sizes edited in a
+  copy of its netlist (OTA3's wiring as extracted, not redrawn, so these are
+  estimates) gave at n = 4 and ff_cold the following. xcp swept from 37 to
+  69 fF keeps its best near 52 to 58 fF (1.285% at 52 fF, 1.312% at 63 fF,
+  1.361% at 37 fF). xn2c at w = 4u, l = 2u with xcp at 58 fF gave 1.198% at
+  ff_cold and 1.214% at tt, but moved f0(1) at tt from 1.101 to 1.116 MHz,
+  since xn2's drain no longer matches xdm's. With xcbpc and xcbp also at
+  28 µm squares the best was 1.034% at tt, still over the row, and that
+  route's start-up wells were not rerun.
+- **Why the row is out of reach in this topology.** With the ripple on one
+  block's supply at a time (ff_cold, n = 4, closed loop), the paths give
+  9.6% (bias), 13.8% (cdu), 5.4% (OTA3) and 0.2% (outmirror), which cancel
+  to the bench's 1.28%. What remains is in phase with the signal (−177°),
+  so no capacitive trim removes it. Meeting 1% means balancing the blocks'
+  supply paths against each other, or a regulated supply for the bias
+  lines, not a change to one device. vbnc and vbn also carry 0.15 and
+  0.10 mV per 10 mV of ripple, a path not yet explored. The row stands in
+  signoff/pending with these attempts.
 
 ## 7. Band-select logic and flow
 
@@ -343,6 +434,12 @@ and temperature (a small deck the model writes, read from
 The bench (`python3 -m coaxtune.model bench`) runs those decks and the whole
 filter's AC (benches/ac.sp) on the netlist that signoff hands it, and prints
 f0_err_pct for each state.
+
+The figures of sections 8.1 to 8.5 are from runs on the design before
+attempt 9 of section 6.1. The datasheet (section 7) gives the model's
+agreement on the released circuit from the clean-clone CI run of commit
+9a7914e (−0.21 to +0.23% over the five corners) and the Monte Carlo of
+`make mc` on it (f0(1) 1.102 ± 0.044 MHz, ratio 1.985 ± 0.022).
 
 ### 8.1 Agreement
 
