@@ -36,72 +36,72 @@ fix or the reason for none, and the test or run with its result.
      - The mixer's 50 kΩ ∥ 1 pF loads X: gain −3.6 dB and Q 0.88 at the plan point.
      - high
      - The p conveyor is the input port: the mixer current enters its virtual ground and its output drives X. Every bench divides by the Norton source current.
-     - ``steps`` gain_db per state (row main_typ): −0.10 to +0.18 dB at tt (limit ±1 dB). Block run ``cdu_zin`` at tt: \|Zin(p)\| 448, 544 and 671 Ω at 1, 2 and 3 MHz (first circuit's p conveyor, unchanged).
+     - ``steps`` gain_db per state (row main_typ): −0.23 to −0.16 dB at tt (limit ±1 dB). Block run ``cdu_zin`` at tt inside the ``model`` bench of the clean-clone CI run of 9a7914e: \|Zin(p)\| 492, 548 and 611 Ω at 1, 2 and 3 MHz.
    * - R2
      - Supply ripple through vmid reaches the output with gain Q: psr 6.5% at n = 4 at the plan point.
      - high
      - Two RC sections on vmid, and 12 pF at its end (was 6 pF). The model carries vmid's ripple (from the ``bias_op`` block run) into OTA3's reference and both conveyors' references, and OTA3's own supply path into xp (from ``ota3_gm``).
-     - ``ac`` psr_pct per state at every corner (row psr): 0.74 to 1.66% at tt, at most 1.87% (ff_cold, n = 4) against 5%. The 1% stretch is missed in most states, more than on the schematic OTA3 (1.18%) because of the drawn OTA3's wiring. ``model`` bench, five corners (design notes): the model's psr 0.35% against 0.74% at n = 1 and 1.34% against 1.66% at n = 4 at tt; it reads 0.16 to 0.59 points low at every corner, since the conveyors' and the output mirror's own supply paths have no block run. No row judges it.
+     - ``ac`` psr_pct per state at every corner (row psr): 0.88 to 1.90% at tt, at most 2.06% (ff_cold, n = 4) against 5%. The 1% stretch is missed in most states; four attempts and a split of the paths are in the design notes (section 6.7). ``model`` bench, five corners: the model's psr 0.39% against 0.88% at n = 1 and 1.45% against 1.90% at n = 4 at tt; it reads 0.35 to 0.68 points low at every corner, since the conveyors' and the output mirror's own supply paths have no block run. No row judges it.
    * - R3
      - Loop excess phase times Q lifts the gain at n = 4 by 2 to 3 dB.
      - high
      - Lag budget of 1.5° for the whole loop; a 41 fF phase-lead capacitor in each OTA3 unit. The drawn OTA3 adds about 1.1° at tt (design notes).
-     - ``steps`` gain_db at n = 4 at every corner (row main): +0.18 dB at tt, +0.64 dB at ff_hot, the largest (limit ±3 dB).
+     - ``steps`` gain_db at every corner (row main): −0.23 to −0.16 dB at tt, −0.57 dB at ss_hot (n = 4) and +0.23 dB at ff_hot (n = 4), the extremes (limit ±3 dB).
    * - R4
      - Bulk gm per current cannot buy 60 µS a unit.
      - high
-     - 27.5 µS a unit from about 12 µA a unit pair; budgets of 200 µA in all.
-     - ``supply`` idd_ua at tt, n = 4: 183.8 µA (limit 250 µA). Row ``gm_n1`` of the OTA3 configuration (extracted, alone): 23.28 to 29.49 µS over the five corners.
+     - 27.5 µS a unit from about 12 µA a unit pair; budgets of 200 µA in all. THD under mismatch later took 15 µA a unit pair (design notes 6.1, attempt 9).
+     - ``supply`` idd_ua at tt, n = 4: 221.5 µA (limit 250 µA). Row ``gm_n1`` of the OTA3 configuration (extracted, alone): 26.96 to 34.51 µS over the five corners.
    * - R5
      - The conveyors' current cannot buy a low \|Zin\| at 3·f0max.
      - medium
      - R1 60 kΩ; indirect Miller compensation; \|Zin(n)\| ≤ 5% of R1 to 3·f0max.
-     - Block run ``cdu_zin`` at the five corners on the repaired n conveyor: \|Zin(n)\| at 9 MHz 3.5 kΩ at tt, 4.6 kΩ at ss_hot, over the 3 kΩ budget (2.6 kΩ or less at 3.3 MHz); \|Zin(p)\| 851 Ω at most. ``make crossings``: up to 4.9 kΩ. Not mended; rows sel met with 2.1 dB to spare.
+     - Block run ``cdu_zin`` at the five corners (``signoff sim crossings/crossings.toml cdu_zin``): \|Zin(n)\| at 9 MHz 2.6 kΩ at tt, 3.5 kΩ at ss_hot, over the 3 kΩ budget at the hot corners and at ss_cold (3.2 kΩ); \|Zin(p)\| 785 Ω at most at the crossings. ``make crossings``: up to 3.6 kΩ. Not mended; row selectivity met with 2.0 dB to spare.
    * - R6
      - Start-up forward-biases the wells (0.5 to 0.7 V).
      - high
      - Power-on hold: X, n and z held at vmid and the bulk-driven tails off until vmid settles.
-     - ``startup`` well_fwd_mv at every corner (row wells_startup): 148 mV at tt, 280 mV at ss_cold, the largest (limit 400 mV).
+     - ``startup`` well_fwd_mv at every corner (row wells_startup): 150 mV at tt, 272 mV at ss_cold, the largest (limit 400 mV).
    * - R7
      - The stab bench cannot pass if it counts the resonator.
      - high
      - ``stab`` breaks the local loops only: both conveyors and the bias replica, at n = 1 and n = 4.
-     - ``stab`` pm_deg, six loops, every corner (row pm): 60.6° at tt, 56.0° at ff_hot (n conveyor), the least (limit 50°); replica loop about 90°. The measurement refuses a run that misses or repeats a loop.
+     - ``stab`` pm_deg, six loops, every corner (row pm): 58.5° at tt, 53.8° at ff_hot (n conveyor), the least (limit 50°); replica loop about 90°. The measurement refuses a run that misses or repeats a loop.
    * - R8
      - The model leaves out what loads X and z.
      - high
      - The model takes the Norton source, the node capacitances, Zin and the gains, gm per state complex at f0.
-     - ``model`` f0_err_pct, four states at each of the five corners (``signoff sim``, OTA3 extracted): −0.23 to +0.20% (limit ±5%). Without these terms eq. (5) reads 10.8 to 11.6% high; OTA3's input admittance at z (337 fF extracted) alone is 5.4% of f0 at tt.
+     - ``model`` f0_err_pct, four states at each of the five corners (clean-clone CI run of 9a7914e, OTA3 extracted): −0.21 to +0.23% (limit ±5%). Without these terms eq. (5) reads 10.0 to 10.8% high; OTA3's input admittance at z (336 fF extracted) alone is about 4.7% of f0 at tt.
    * - R9
      - Two budget figures were off (gmb over temperature, OTA3's noise term).
      - low
      - Text corrected in the architecture.
-     - ``ac`` f0_n1_mhz at ss_hot and ff_cold: 0.876 MHz at ss_hot and 1.335 MHz at ff_cold (row 0.8 to 1.5 MHz). ``noise`` in_pa_rthz (stretch): 9.4 to 14.4 pA/√Hz at tt, 15.2 at ss_hot, the largest (stretch 20).
+     - ``ac`` f0_n1_mhz at ss_hot and ff_cold: 0.885 MHz at ss_hot and 1.361 MHz at ff_cold (row 0.8 to 1.5 MHz). ``noise`` in_pa_rthz (stretch): 10.2 to 15.5 pA/√Hz at tt, 16.4 at ss_hot, the largest (stretch 20).
    * - R10
      - THD at ff_hot starts at the n conveyor's virtual ground: ng at 0.220 V puts its low cascodes in triode, −41.3 dB.
      - high
-     - n conveyor output copies without the vbn cascode, each over 10 kΩ of rppd, wider vbnc cascodes and mirror, 0.15 pF compensation. ng at ff_hot is 0.27 V, still below the review's 0.3 V aim.
-     - ``thd`` at every corner (row thd): −55.0 dB at tt, −46.1 dB at ff_hot, the worst (limit −40 dB; 6.1 dB of margin). Headroom: ``make headroom``, table in the design notes.
+     - n conveyor output copies without the vbn cascode, each over 10 kΩ of rppd, wider vbnc cascodes and mirror, 0.15 pF compensation. ng at ff_hot is 0.30 V since the tails' current rose (0.27 V before).
+     - ``thd`` at every corner (row thd): −58.3 dB at tt, −45.1 dB at ss_cold, the worst (limit −40 dB; 4.9 dB of margin). Headroom: ``make headroom``, table in the design notes.
    * - R11
      - THD fails under mismatch: 5 of 7 samples at ff_hot, worst −36.3 dB; the nominal figure came from two HD2 terms cancelling.
      - high
      - The R10 repair takes the copies out of triode, so a threshold mismatch no longer makes a large HD2. About 10 nA of mismatch HD2 between the copies remains unexplained.
-     - Row thd_mc, 10 fixed-seed samples at ff_hot: missed in the clean-clone CI run with the routed decoder, −39.25 dB in sample 10 (−40.2 dB at worst before, sample 4). It stands in signoff/pending; the design notes record eight attempts and a bisection of the mismatch by block.
+     - Row thd_mc, 10 fixed-seed samples at ff_hot: met at −41.3 dB (sample 5) in the clean-clone CI run of 9a7914e, after a quarter more current in every pMOS tail (attempt 9). It had missed at −39.25 dB (sample 10) once the routed decoder changed the draw; the design notes record nine attempts and a bisection of the mismatch by block.
    * - R12
      - The power-on hold does not assert for a slow supply ramp: it releases at 0.31 to 0.43 V.
      - high
      - The hold is released by a supply and bias level detector followed by a delay of about 30 µs.
-     - ``startup`` (10 µs ramp, locked rows) and ``startup_slow`` (200 µs ramp, project rows) at every corner: 10 µs ramp, settling 29.0 µs at tt and 31.8 µs at worst, wells 280 mV at worst. 200 µs ramp, release margin 309 mV at tt and 278 mV at worst, wells 252 mV at worst. The slow ramp first stopped at ss_hot with 'timestep too small'. With 10 ns steps the clean-clone CI run met all four slow-ramp rows at the five corners (margin 307 mV at ss_hot).
+     - ``startup`` (10 µs ramp, locked rows) and ``startup_slow`` (200 µs ramp, project rows) at every corner: 10 µs ramp, settling 28.5 µs at tt and 31.7 µs at worst, wells 272 mV at worst. 200 µs ramp, release margin 263 mV at tt and 226 mV at worst, wells 245 mV at worst. The slow ramp first stopped at ss_hot with 'timestep too small'. With 10 ns steps the clean-clone CI run met all four slow-ramp rows at the five corners (margin 307 mV at ss_hot).
    * - R13
      - Saturation claims in the cells do not hold at every corner.
      - medium
-     - Comments corrected where triode is harmless (PU and NU copies match their reference's vds). Left open: the cdu p conveyor's low cascodes (−66 mV at ff_hot), bias's xmnc0 (−12 mV) and OTA3's xdzc and xdmc (−33 mV).
+     - Comments corrected where triode is harmless (PU and NU copies match their reference's vds). Left open: the cdu p conveyor's low cascodes (−70 mV at ff_hot), bias's xmnc0 (−12 mV), OTA3's xdzc and xdmc (−7 mV) and outmirror's xp3c (−6 mV), all at ff_hot.
      - ``make headroom`` at the five corners, recorded in the design notes (run outside CI, schematic).
    * - R14
      - The lowpass output has the least headroom.
      - low
      - No change to the xm branch. The thd bench prints the lowpass THD.
-     - ``thd`` thd_lp_db (no row): −42.6 dB at tt, −37.9 dB at ff_hot, n = 4. Under mismatch at ff_hot it reads as poor as −35.9 dB (helper's run outside CI).
+     - ``thd`` thd_lp_db (no row): −41.6 dB at tt, −36.8 dB at ff_hot, n = 4. Under mismatch at ff_hot it reads as poor as −25.4 dB (sample run of the clean-clone CI run of 9a7914e).
    * - R15
      - The measurement code prints figures for broken input.
      - medium
@@ -116,7 +116,7 @@ fix or the reason for none, and the test or run with its result.
      - The switches sit in the tails, not in the loop as the specification words it.
      - low
      - Kept: the tail is the only place one switch turns a unit fully off, and it keeps the switch out of gm. The model composes gm per state from the on units' gm less the TG drop's cost and the off units' leakage gm. The datasheet says what changed and why (section 6).
-     - ``ota3_gm`` block run inside the ``model`` bench at ss_cold, 1.08 V (extracted OTA3): TG drop 37.4 mV, cost 0.28% of a unit's gm (weak-drive pass, an upper estimate), off units' leakage gm nil; ss_hot 31.8 mV and 0.32%; at ff_hot the three off units' leakage takes 0.11 µS (0.43%) from gm at n = 1. Model f0 within 0.08% of the transistors' at ss_cold.
+     - ``ota3_gm`` block run inside the ``model`` bench at ss_cold, 1.08 V (extracted OTA3, clean-clone CI run of 9a7914e): TG drop 45.6 mV, cost 0.67% of a unit's gm (weak-drive pass, an upper estimate), off units' leakage gm nil; ss_hot 38.7 mV and 0.69%; at ff_hot the three off units' leakage takes 0.12 µS (0.39%) from gm at n = 1. Model f0 within 0.11% of the transistors' at ss_cold.
    * - R18
      - OTA3 has no Miller capacitor.
      - low
@@ -126,17 +126,17 @@ fix or the reason for none, and the test or run with its result.
      - Flicker noise of OTA3's small mirror device dominates at n = 1.
      - low
      - Not changed in this stage: xpm is still 0.5 µm by 0.3 µm.
-     - ``noise`` (stretch) at every corner: 9.4 to 14.4 pA/√Hz at tt, 15.2 at ss_hot, the largest (stretch 20).
+     - ``noise`` (stretch) at every corner: 10.2 to 15.5 pA/√Hz at tt, 16.4 at ss_hot, the largest (stretch 20).
    * - R20
      - Inner-net probes break once OTA3 is drawn.
      - high
      - benches/wells.py writes OTA3's flat extracted names (xu1_cs) into the wells' control files.
-     - ``thd`` and ``startup`` run on the extracted OTA3 at every corner: thd well_fwd_mv 185 mV at worst, startup 280 mV at worst (both limits 400 mV).
+     - ``thd`` and ``startup`` run on the extracted OTA3 at every corner: thd well_fwd_mv 173 mV at worst, startup 272 mV at worst (both limits 400 mV).
    * - R21
      - The slow-ramp case cannot fail: settling and wells are met even with the broken timer.
      - high
      - startup_slow prints the supply level at which the hold releases less the level at which the bias is alive; row release_slow holds it at 0 or more.
-     - The old timer by hand (tt, startup_slow on the first circuit's bias): release 0.296 V, alive 0.688 V, margin −392 mV, failing the row. Sign-off: release_slow 278 to 321 mV over the five corners in the clean-clone CI run.
+     - The old timer by hand (tt, startup_slow on the first circuit's bias): release 0.296 V, alive 0.688 V, margin −392 mV, failing the row. Sign-off: release_slow 226 to 278 mV over the five corners in the clean-clone CI run of 9a7914e.
    * - R22
      - A command bench can simulate the schematic in place of the extraction.
      - medium
@@ -146,12 +146,12 @@ fix or the reason for none, and the test or run with its result.
      - A circuit fault that the model cannot see does not move a figure of the model.
      - medium
      - tests/faults/bias_ref_wide.patch: the bias's pMOS reference xmp0 at twice its width, so every vbp copy carries about half its current; the block runs share the bias and see it.
-     - ``signoff run signoff/coaxtune.toml --only faults``: under the patch row f0_n1 fails at ss_hot (0.699 MHz) and ss_cold (0.756 MHz) against 0.8 MHz (0.860 at tt); the check's clean-copy run of the whole specification was stopped before its verdict. One ``model`` bench run at ss_hot on the patched copy: the model's f0(1) falls with the transistors', 0.6994 against 0.6992 MHz (clean: 0.8770 against 0.8762), f0_err_pct +0.02 to +0.11%; OTA3's supply at n = 4 falls from 92.5 to 51.3 µA.
+     - Clean-clone CI run of 9a7914e: under the patch row f0_n1 fails at ss_hot (0.719 MHz, limit 0.8 MHz) and at one more corner. Before the tails' current rose, ``signoff run signoff/coaxtune.toml --only faults`` gave 0.699 MHz at ss_hot and 0.756 MHz at ss_cold, and one ``model`` bench run at ss_hot on the patched copy showed the model's f0(1) falling with the transistors', 0.6994 against 0.6992 MHz (clean: 0.8770 against 0.8762), f0_err_pct +0.02 to +0.11%; OTA3's supply at n = 4 fell from 92.5 to 51.3 µA.
    * - R24
      - Splitting single slices for the common centroid breaks exact ratios.
      - medium
      - No slice is cut: single-slice devices and each tail's seventh slice stay whole at the array's centre.
-     - Extracted fingers are all whole slices. Row ``gm_ratio`` of the OTA3 configuration (extracted, alone): 0.999 to 1.004 over the five corners (limits 0.95 to 1.05).
+     - Extracted fingers are all whole slices. Row ``gm_ratio`` of the OTA3 configuration (extracted, alone): 0.999 to 1.003 over the five corners (limits 0.95 to 1.05).
    * - R25
      - The decoder's flow can pass its slack rows without timing anything.
      - medium

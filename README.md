@@ -33,22 +33,22 @@ each row, its limit and its figures.
 
 | row | limit | tt | worst of the four extreme corners | bench |
 |---|---|---|---|---|
-| f0 at n = 1 | 0.8 to 1.5 MHz | 1.079 MHz | 0.876 (ss_hot) to 1.335 MHz (ff_cold) | ac |
-| f0(4)/f0(1) | 1.7 to 2.2 | 1.987 | 1.998 (ff_hot) | ac |
-| f0(4)/f0(1), 30 fixed-seed mismatch samples at tt | 1.7 to 2.2 | worst 2.052 | | ac |
+| f0 at n = 1 | 0.8 to 1.5 MHz | 1.101 MHz | 0.885 (ss_hot) to 1.361 MHz (ff_cold) | ac |
+| f0(4)/f0(1) | 1.7 to 2.2 | 1.988 | 1.998 (ff_hot) | ac |
+| f0(4)/f0(1), 30 fixed-seed mismatch samples at tt | 1.7 to 2.2 | worst 2.043 | | ac |
 | f0(n)/(√n f0(1)), n = 2, 3, 4 | 0.85 to 1.10 | within 0.993 to 1.001 at every corner | | ac |
-| gain at each state's f0, stepping n 1 → 4 | ±1 dB at tt, ±3 dB | −0.10 to +0.18 dB | +0.64 dB (ff_hot, n = 4) | steps |
-| selectivity, f0 over 3·f0 | ≥ 8 dB | 10.6 dB (n = 1) to 16.3 dB | 10.1 dB (ff_hot, n = 1) | steps |
-| supply ripple out, 10 mV at f0 | ≤ 5% (stretch 1%) | 0.74 to 1.66% | 1.87% (ff_cold, n = 4) | ac |
-| THD at f0, 2 µA peak | ≤ −40 dB | −55.0 dB | −46.1 dB (ff_hot, n = 4) | thd |
-| THD at f0, 10 fixed-seed mismatch samples at ff_hot | ≤ −40 dB | | **−39.25 dB (sample 10), missed, pending** | thd |
-| well forward bias, 2 µA peak | ≤ 400 mV | 183 mV | 185 mV (ff_hot) | thd |
-| well forward bias, 10 µs supply ramp | ≤ 400 mV | 148 mV | 281 mV (ss_cold) | startup |
-| settling after the 10 µs ramp | ≤ 100 µs | 29.0 µs | 31.8 µs (ss_hot) | startup |
-| phase margin of each OTA loop | ≥ 50° | 60.6° | 56.0° (ff_hot, n conveyor) | stab |
-| supply current, n = 4 | ≤ 250 µA at tt | 183.8 µA | | supply |
-| input-referred noise at f0 (estimate from .noise) | ≤ 20 pA/√Hz (stretch) | 9.4 to 14.4 | 15.2 (ss_hot) | noise |
-| model f0 against the transistors' f0, each state | ±5% | −0.15 to −0.04% | −0.23 (ff_cold) to +0.20% (ff_hot) | model (model against schematic and extracted OTA3) |
+| gain at each state's f0, stepping n 1 → 4 | ±1 dB at tt, ±3 dB | −0.23 to −0.16 dB | −0.57 dB (ss_hot, n = 4) | steps |
+| selectivity, f0 over 3·f0 | ≥ 8 dB | 10.5 dB (n = 1) to 16.1 dB | 10.0 dB (ff_hot, n = 1) | steps |
+| supply ripple out, 10 mV at f0 | ≤ 5% (stretch 1%) | 0.88 to 1.90% | 2.06% (ff_cold, n = 4) | ac |
+| THD at f0, 2 µA peak | ≤ −40 dB | −58.3 dB | −45.1 dB (ss_cold, n = 1) | thd |
+| THD at f0, 10 fixed-seed mismatch samples at ff_hot | ≤ −40 dB | | −41.3 dB (sample 5) | thd |
+| well forward bias, 2 µA peak | ≤ 400 mV | 170 mV | 173 mV (ff_hot) | thd |
+| well forward bias, 10 µs supply ramp | ≤ 400 mV | 150 mV | 272 mV (ss_cold) | startup |
+| settling after the 10 µs ramp | ≤ 100 µs | 28.5 µs | 31.7 µs (ss_hot) | startup |
+| phase margin of each OTA loop | ≥ 50° | 58.5° | 53.8° (ff_hot, n conveyor) | stab |
+| supply current, n = 4 | ≤ 250 µA at tt | 221.5 µA | | supply |
+| input-referred noise at f0 (estimate from .noise) | ≤ 20 pA/√Hz (stretch) | 10.2 to 15.5 | 16.4 (ss_hot) | noise |
+| model f0 against the transistors' f0, each state | ±5% | −0.14 to −0.01% | −0.21 (ff_hot) to +0.23% (ss_hot) | model (model against schematic and extracted OTA3) |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | no corner | logic (Icarus) |
 | routing and antenna violations of the decoder | 0 | 0 | no corner | flow |
 | setup and hold slack, 5% derate, slow and fast Liberty | ≥ 0 ns | setup 3.363 ns, hold 0.276 ns at worst | no corner | flow |
@@ -59,38 +59,38 @@ power-on hold releases less the supply at which the bias is alive.
 
 | row | limit | tt | worst of the four extreme corners | source |
 |---|---|---|---|---|
-| hold release margin, 200 µs ramp | ≥ 0 mV | 309 mV | 278 mV (ff_hot) | startup_slow |
-| well forward bias, 200 µs ramp | ≤ 400 mV | 104 mV | 252 mV (ss_cold) | startup_slow |
-| settling after the 200 µs ramp | ≤ 100 µs | 3.6 µs | 10.1 µs (ss_cold) | startup_slow |
-| OTA3 gm at n = 1, extracted, alone | 18.4 to 35.4 µS | 26.30 µS | 23.28 (ss_hot) to 29.49 µS (ff_cold) | `signoff run signoff/ota3.toml` |
+| hold release margin, 200 µs ramp | ≥ 0 mV | 263 mV | 226 mV (ff_hot) | startup_slow |
+| well forward bias, 200 µs ramp | ≤ 400 mV | 105 mV | 245 mV (ss_cold) | startup_slow |
+| settling after the 200 µs ramp | ≤ 100 µs | 3.4 µs | 9.4 µs (ss_cold) | startup_slow |
+| OTA3 gm at n = 1, extracted, alone | 21.7 to 35.4 µS | 30.90 µS | 26.96 (ss_hot) to 34.51 µS (ff_cold) | `signoff run signoff/ota3.toml` |
 | OTA3 gm(4)/(4·gm(1)), extracted, alone | 0.95 to 1.05 | 1.000 | 0.999 to 1.003 | the same run |
 | OTA3 area, DRC errors, LVS | | 27 811 µm², 0 errors, match | | the same run |
 
-The figures are from the clean-clone run of `.ci/run` on commit 230364a (24 December
-2026). It gave SIGNOFF OPEN for coaxtune, whose one failure, thd_mc, stands in
-`signoff/pending`, and SIGNOFF PASS for ota3. All four planted faults were
-caught: the n conveyor's compensation at a third by pm (26.9° at ff_cold),
-the bias reference at twice its width by f0_n1 (0.699 MHz at ss_hot), the
-decoder's exclusive or by logic_bench (10 failures), and the joined wells by
-OTA3's LVS.
+The figures are from the clean-clone run of `.ci/run` on commit 9a7914e (25
+December 2026). It gave SIGNOFF PASS for coaxtune and for ota3. The 1%
+supply-ripple stretch, which gates nothing, is printed as missed and stands
+in `signoff/pending`. All four planted faults were caught: the n conveyor's
+compensation at a third by pm (24.2° at ff_cold), the bias reference at
+twice its width by f0_n1 (0.719 MHz at ss_hot), the decoder's exclusive or
+by logic_bench (10 failures), and the joined wells by OTA3's LVS.
 
-THD under mismatch is missed. It met at −40.2 dB before the routed decoder
-changed the mismatch draw, and it stands in `signoff/pending` with the
-attempts in the design notes. The 1% supply-ripple stretch is missed in most
-states (1.87% at worst, ff_cold). The drawn OTA3 lowered f0(1) at tt from
-1.101 to 1.079 MHz, and C1 and C2 were not retuned for it. `make crossings`
-ran once on this design, and every locked row holds at its six crossings.
-The datasheet, doc/datasheet.md, gives every figure at every corner.
+THD under mismatch meets its row with 1.3 dB to spare. It took a quarter more
+current in every pMOS tail, with C1 and C2 retuned to keep f0(1) at
+1.10 MHz and Q(1) at 1.2 (design notes, section 6.1). The 1% supply-ripple
+stretch is missed in most states (2.06% at worst, ff_cold), after four
+recorded attempts (design notes, section 6.7). `make crossings` ran on this
+circuit, and every locked row holds at its six crossings. The datasheet,
+doc/datasheet.md, gives every figure at every corner.
 
 The model's Monte Carlo at tt (`make mc`, 10 000 samples) puts f0(1) at
-1.079 ± 0.044 MHz and f0(4)/f0(1) at 1.985 ± 0.028, all inside their rows.
+1.102 ± 0.044 MHz and f0(4)/f0(1) at 1.985 ± 0.022, all inside their rows.
 
 ![Bandpass responses at tt](doc/plots/bandpass.png)
 
 The plot is from `make sim` on the committed design: the schematic, OTA3
 included (not its extraction), at tt, with the benches ac and steps run by
-hand. It gives f0(1) = 1.101 MHz, where the sign-off run with OTA3 extracted
-gives 1.079 MHz.
+hand. It gives f0(1) = 1.122 MHz, where the sign-off run with OTA3 extracted
+gives 1.101 MHz.
 
 ## 2. Use
 
@@ -120,7 +120,7 @@ OTA3, and holds each figure to the locked limits. Only its last line
 failed stands in `signoff/pending`. `.ci/run` installs what the tests use and
 runs `make test`.
 
-`make test` took 1638 s (27.3 minutes) in that clean-clone run of `.ci/run` on 8
+`make test` took 1630 s (27.2 minutes) in that clean-clone run of `.ci/run` on 8
 cores, within the 30 minutes allowed and over the 20 minutes aimed at.
 
 ## 3. Layout of the repository
