@@ -36,7 +36,7 @@ fix or the reason for none, and the test or run with its result.
      - The mixer's 50 kΩ ∥ 1 pF loads X: gain −3.6 dB and Q 0.88 at the plan point.
      - high
      - The p conveyor is the input port: the mixer current enters its virtual ground and its output drives X. Every bench divides by the Norton source current.
-     - ``steps`` gain_db per state (row main_typ): −0.23 to −0.16 dB at tt (limit ±1 dB). Block run ``cdu_zin`` at tt inside the ``model`` bench of the clean-clone CI run of 9a7914e: \|Zin(p)\| 492, 548 and 611 Ω at 1, 2 and 3 MHz.
+     - ``steps`` gain_db per state (row main_typ): −0.23 to −0.16 dB at tt (limit ±1 dB). Block run ``cdu_zin`` at tt inside the ``model`` bench of the clean-clone CI run of cf35245: \|Zin(p)\| 492, 548 and 611 Ω at 1, 2 and 3 MHz.
    * - R2
      - Supply ripple through vmid reaches the output with gain Q: psr 6.5% at n = 4 at the plan point.
      - high
@@ -71,7 +71,7 @@ fix or the reason for none, and the test or run with its result.
      - The model leaves out what loads X and z.
      - high
      - The model takes the Norton source, the node capacitances, Zin and the gains, gm per state complex at f0.
-     - ``model`` f0_err_pct, four states at each of the five corners (clean-clone CI run of 9a7914e, OTA3 extracted): −0.21 to +0.23% (limit ±5%). Without these terms eq. (5) reads 10.0 to 10.8% high; OTA3's input admittance at z (336 fF extracted) alone is about 4.7% of f0 at tt.
+     - ``model`` f0_err_pct, four states at each of the five corners (clean-clone CI run of cf35245, OTA3 extracted): −0.21 to +0.23% (limit ±5%). Without these terms eq. (5) reads 10.0 to 10.8% high; OTA3's input admittance at z (336 fF extracted) alone is about 4.7% of f0 at tt.
    * - R9
      - Two budget figures were off (gmb over temperature, OTA3's noise term).
      - low
@@ -86,7 +86,7 @@ fix or the reason for none, and the test or run with its result.
      - THD fails under mismatch: 5 of 7 samples at ff_hot, worst −36.3 dB; the nominal figure came from two HD2 terms cancelling.
      - high
      - The R10 repair takes the copies out of triode, so a threshold mismatch no longer makes a large HD2. About 10 nA of mismatch HD2 between the copies remains unexplained.
-     - Row thd_mc, 10 fixed-seed samples at ff_hot: met at −41.3 dB (sample 5) in the clean-clone CI run of 9a7914e, after a quarter more current in every pMOS tail (attempt 9). It had missed at −39.25 dB (sample 10) once the routed decoder changed the draw; the design notes record nine attempts and a bisection of the mismatch by block.
+     - Row thd_mc, 10 fixed-seed samples at ff_hot: met at −41.3 dB (sample 5) in the clean-clone CI run of cf35245, after a quarter more current in every pMOS tail (attempt 9). It had missed at −39.25 dB (sample 10) once the routed decoder changed the draw; the design notes record nine attempts and a bisection of the mismatch by block.
    * - R12
      - The power-on hold does not assert for a slow supply ramp: it releases at 0.31 to 0.43 V.
      - high
@@ -101,7 +101,7 @@ fix or the reason for none, and the test or run with its result.
      - The lowpass output has the least headroom.
      - low
      - No change to the xm branch. The thd bench prints the lowpass THD.
-     - ``thd`` thd_lp_db (no row): −41.6 dB at tt, −36.8 dB at ff_hot, n = 4. Under mismatch at ff_hot it reads as poor as −25.4 dB (sample run of the clean-clone CI run of 9a7914e).
+     - ``thd`` thd_lp_db (no row): −41.6 dB at tt, −36.8 dB at ff_hot, n = 4. Under mismatch at ff_hot it reads as poor as −25.4 dB (sample run of the clean-clone CI run of cf35245).
    * - R15
      - The measurement code prints figures for broken input.
      - medium
@@ -116,7 +116,7 @@ fix or the reason for none, and the test or run with its result.
      - The switches sit in the tails, not in the loop as the specification words it.
      - low
      - Kept: the tail is the only place one switch turns a unit fully off, and it keeps the switch out of gm. The model composes gm per state from the on units' gm less the TG drop's cost and the off units' leakage gm. The datasheet says what changed and why (section 6).
-     - ``ota3_gm`` block run inside the ``model`` bench at ss_cold, 1.08 V (extracted OTA3, clean-clone CI run of 9a7914e): TG drop 45.6 mV, cost 0.67% of a unit's gm (weak-drive pass, an upper estimate), off units' leakage gm nil; ss_hot 38.7 mV and 0.69%; at ff_hot the three off units' leakage takes 0.12 µS (0.39%) from gm at n = 1. Model f0 within 0.11% of the transistors' at ss_cold.
+     - ``ota3_gm`` block run inside the ``model`` bench at ss_cold, 1.08 V (extracted OTA3, clean-clone CI run of cf35245): TG drop 45.6 mV, cost 0.67% of a unit's gm (weak-drive pass, an upper estimate), off units' leakage gm nil; ss_hot 38.7 mV and 0.69%; at ff_hot the three off units' leakage takes 0.12 µS (0.39%) from gm at n = 1. Model f0 within 0.11% of the transistors' at ss_cold.
    * - R18
      - OTA3 has no Miller capacitor.
      - low
@@ -136,7 +136,7 @@ fix or the reason for none, and the test or run with its result.
      - The slow-ramp case cannot fail: settling and wells are met even with the broken timer.
      - high
      - startup_slow prints the supply level at which the hold releases less the level at which the bias is alive; row release_slow holds it at 0 or more.
-     - The old timer by hand (tt, startup_slow on the first circuit's bias): release 0.296 V, alive 0.688 V, margin −392 mV, failing the row. Sign-off: release_slow 226 to 278 mV over the five corners in the clean-clone CI run of 9a7914e.
+     - The old timer by hand (tt, startup_slow on the first circuit's bias): release 0.296 V, alive 0.688 V, margin −392 mV, failing the row. Sign-off: release_slow 226 to 278 mV over the five corners in the clean-clone CI run of cf35245.
    * - R22
      - A command bench can simulate the schematic in place of the extraction.
      - medium
@@ -146,7 +146,7 @@ fix or the reason for none, and the test or run with its result.
      - A circuit fault that the model cannot see does not move a figure of the model.
      - medium
      - tests/faults/bias_ref_wide.patch: the bias's pMOS reference xmp0 at twice its width, so every vbp copy carries about half its current; the block runs share the bias and see it.
-     - Clean-clone CI run of 9a7914e: under the patch row f0_n1 fails at ss_hot (0.719 MHz, limit 0.8 MHz) and at one more corner. Before the tails' current rose, ``signoff run signoff/coaxtune.toml --only faults`` gave 0.699 MHz at ss_hot and 0.756 MHz at ss_cold, and one ``model`` bench run at ss_hot on the patched copy showed the model's f0(1) falling with the transistors', 0.6994 against 0.6992 MHz (clean: 0.8770 against 0.8762), f0_err_pct +0.02 to +0.11%; OTA3's supply at n = 4 fell from 92.5 to 51.3 µA.
+     - Clean-clone CI run of cf35245: under the patch row f0_n1 fails at ss_hot (0.719 MHz, limit 0.8 MHz) and at one more corner. Before the tails' current rose, ``signoff run signoff/coaxtune.toml --only faults`` gave 0.699 MHz at ss_hot and 0.756 MHz at ss_cold, and one ``model`` bench run at ss_hot on the patched copy showed the model's f0(1) falling with the transistors', 0.6994 against 0.6992 MHz (clean: 0.8770 against 0.8762), f0_err_pct +0.02 to +0.11%; OTA3's supply at n = 4 fell from 92.5 to 51.3 µA.
    * - R24
      - Splitting single slices for the common centroid breaks exact ratios.
      - medium

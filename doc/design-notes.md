@@ -163,7 +163,7 @@ in the README.
   `make headroom`), so the drop stays at 0.1 V. The ripple output rises
   with the gm (psr 1.90% at tt, n = 4, against 1.66%), and ng in the n
   conveyor rises to 0.47 V at ss_cold, which costs 4 dB of THD there.
-  The clean-clone CI run of commit 9a7914e met thd_mc at −41.31 dB
+  The clean-clone CI run of commit cf35245 met thd_mc at −41.31 dB
   (sample 5) and thd at −45.1 dB at worst (ss_cold), and thd_mc left
   signoff/pending.
 
@@ -250,7 +250,7 @@ listed.
 ### 6.5 Sign-off figures of this stage
 
 The README's results table is from the clean-clone CI run of commit
-9a7914e, with OTA3 extracted. THD meets its row with 4.9 dB of margin at the
+cf35245, with OTA3 extracted. THD meets its row with 4.9 dB of margin at the
 worst corner (−45.1 dB, ss_cold), and the mismatch row with 1.3 dB
 (−41.3 dB, ff_hot sample 5), short of the 3 dB aim. The first run of this
 stage, before attempt 9 of section 6.1, gave 6.1 dB (−46.1 dB, ff_hot) and
@@ -334,8 +334,9 @@ of the xn2 sink into pm, since pm follows vdd.
   in the centre column's top row, and signoff/ota3.toml passed. psr at n = 4
   fell from 1.87 to 1.03% at ff_cold and from 1.66 to 1.05% at tt. On the
   design of attempt 9, whose gm is higher, it read 1.285% at ff_cold and
-  1.358% at tt. But the clean-clone CI run of commit 825fe20 failed row thd
-  at ss_hot, n = 1: −37.3 dB. Without xcp the same bench gives −45.95 dB
+  1.358% at tt. But a clean-clone CI run with xcp in (commit 825fe20 of a
+  session whose work did not land, so it is not in the history) failed row
+  thd at ss_hot, n = 1: −37.3 dB. Without xcp the same bench gives −45.95 dB
   (`signoff sim ... thd --corner ss_hot`). Harmonic probes of the two runs
   at n = 1 put the difference in OTA3's output: the second harmonic of
   v(z) rose from −56.8 to −45.7 dB and that of v(X) from −46.8 to
@@ -438,7 +439,7 @@ f0_err_pct for each state.
 The figures of sections 8.1 to 8.5 are from runs on the design before
 attempt 9 of section 6.1. The datasheet (section 7) gives the model's
 agreement on the released circuit from the clean-clone CI run of commit
-9a7914e (−0.21 to +0.23% over the five corners) and the Monte Carlo of
+cf35245 (−0.21 to +0.23% over the five corners) and the Monte Carlo of
 `make mc` on it (f0(1) 1.102 ± 0.044 MHz, ratio 1.985 ± 0.022).
 
 ### 8.1 Agreement
