@@ -87,7 +87,7 @@ The model's Monte Carlo at tt (`make mc`, 10 000 samples) puts f0(1) at
 
 ![Bandpass responses at tt](doc/plots/bandpass.png)
 
-The plot is from `make sim` on the committed design: the schematic, OTA3
+The plot is from `make sim`, run on commit e4c0f87: the schematic, OTA3
 included (not its extraction), at tt, with the benches ac and steps run by
 hand. It gives f0(1) = 1.122 MHz, where the sign-off run with OTA3 extracted
 gives 1.101 MHz.

@@ -131,8 +131,9 @@ its extraction in the same CI run. The next table gives them.
 
 ## 5. Typical curves
 
-The four bandpass responses at tt come from `make sim`, which runs the
-schematic (OTA3 included as a schematic) in ngspice at 1.20 V and 27 °C.
+The four bandpass responses at tt come from `make sim`, run on commit
+e4c0f87, which runs the schematic (OTA3 included as a schematic) in ngspice
+at 1.20 V and 27 °C.
 
 ![Bandpass responses, tt, schematic](plots/bandpass.png)
 
@@ -147,7 +148,8 @@ f0 come from the thd bench of the same run.
 
 ![Harmonics at f0, tt, schematic](plots/thd.png)
 
-OTA3's layout is drawn by layout/ota3.py and plotted by layout/plot.py.
+OTA3's layout is drawn by layout/ota3.py and plotted by layout/plot.py
+(`make plot`, run on commit e4c0f87).
 
 ![OTA3 layout](plots/ota3_layout.png)
 
