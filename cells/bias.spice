@@ -28,7 +28,7 @@ xcbnc  vbnc   vss    cap_cmim                w=20u l=20u
 * 1.25 NU + NUC sink 2.5 uA from PU + PUC; rbp 40 kOhm puts vbpc 0.1 V
 * under vbp
 * PU is 19 to 61 mV into triode at every corner (make headroom). Harmless:
-* each copy's PUC puts its PU within 4 mV of the reference's vds, so the
+* each copy's PUC puts its PU within 5 mV of the reference's vds, so the
 * copies match, and PUC keeps the output resistance. A larger drop would
 * push the PUC cascodes of ota3's tails (18 mV left at ss_hot) out of
 * saturation instead. outmirror's xm diode cascode is 6 mV into triode at

@@ -49,7 +49,7 @@ below.
 
 The select pins set the state as the next table shows.
 
-| nsel1 | nsel0 | n | unit pairs on | f0 at tt, schematic (make sim) |
+| nsel1 | nsel0 | n | unit pairs on | f0 at tt, schematic (make sim on e4c0f87) |
 |---|---|---|---|---|
 | 0 | 0 | 1 | 1 | 1.122 MHz |
 | 0 | 1 | 2 | 1, 2 | 1.581 MHz |
