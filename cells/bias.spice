@@ -7,8 +7,8 @@
 * ibias through 5 NU + 5 NUC; the pin is vbnc
 * rbn: 10 uA x 15.7 kOhm puts NU's drain near 0.17 V in every copy
 * NU is up to 28 mV into triode (ff_hot) and its copies up to 31 mV
-* (make headroom), the canary and the delay's sink aside, which run in
-* triode by design; NUC keeps their output resistance
+* (make headroom), bar the canary and the delay's sink (triode by design).
+* The copies' NUC, at worst 5 mV into triode (ss_hot), keeps their ro.
 xrin   ibias  vbnc   vss     rppd          w=2u    l=1u    b=0
 xrbn   vbnc   vbn_r  vss     rppd          w=1u    l=61u   b=0
 xmnc0  vbn_r  vbnc   nr   vss  sg13_lv_nmos  w=5u  l=0.5u  ng=5

@@ -2,9 +2,9 @@
 * outmirror.spice  low-voltage cascode output mirrors
 *-------------------------------------------------------------------------------
 .subckt outmirror vdd vss vbp vbpc vbn vbnc zc xm ibp ilp
-* pMOS slice: main w=2u l=0.5u per 2 uA, short for a fast mirror pole
-* cascode w=3u l=0.5u per 2 uA: wide, so that its low Vsg leaves the main
-* device saturated (vbpc = vbp - 0.1 V)
+* pMOS slice: main w=2u l=0.5u, short for a fast mirror pole
+* cascode w=3u l=0.5u: wide, so that its low Vsg leaves the main device
+* saturated (vbpc = vbp - 0.1 V), two of them over each of zc's slices
 
 *---- zc -> ibp, 1:1 -----------------------------------------------------------
 * one main slice each, at 5 uA

@@ -82,8 +82,10 @@ recorded attempts (design notes, section 6.7). `make crossings` ran on this
 circuit, and every locked row holds at its six crossings. The datasheet,
 doc/datasheet.md, gives every figure at every corner.
 
-The model's Monte Carlo at tt (`make mc`, 10 000 samples) puts f0(1) at
-1.102 ± 0.044 MHz and f0(4)/f0(1) at 1.985 ± 0.022, all inside their rows.
+The model's Monte Carlo at tt (`make mc` on commit cf35245, 10 000 samples
+of the model, its spreads from block runs with OTA3 extracted) puts f0(1)
+at 1.102 ± 0.044 MHz and f0(4)/f0(1) at 1.985 ± 0.022, all inside their
+rows.
 
 ![Bandpass responses at tt](doc/plots/bandpass.png)
 
