@@ -49,8 +49,9 @@ sim: setup
 
 blocks:
 	@set -e; mkdir -p $(BUILD)/blocks; for deck in benches/blocks/*.sp; do \
-	  echo "== $$deck"; ngspice -b $$deck > $(BUILD)/blocks/$$(basename $$deck .sp).log 2>&1 || \
-	  { tail -20 $(BUILD)/blocks/$$(basename $$deck .sp).log; exit 1; }; \
+	  echo "== $$deck"; ngspice -b $$deck > $(BUILD)/blocks/$$(basename $$deck .sp).log \
+	  2> $(BUILD)/blocks/$$(basename $$deck .sp).err || \
+	  { tail -n 20 $(BUILD)/blocks/$$(basename $$deck .sp).log $(BUILD)/blocks/$$(basename $$deck .sp).err; exit 1; }; \
 	  grep -E '^[a-z_0-9]+ += ' $(BUILD)/blocks/$$(basename $$deck .sp).log; done
 
 # vds - vdsat of every current source and cascode at the five corners, n = 4

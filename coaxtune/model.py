@@ -4,14 +4,13 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
 
-from coaxtune import measure
+from coaxtune import measure, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 STATES = (1, 2, 3, 4)
@@ -370,13 +369,8 @@ def fixture_copy(header, netlist):
 def ngspice(deck, folder, name):
     env = dict(os.environ, SPICE_USERINIT_DIR=str(ROOT / "spice"), PDK="ihp-sg13g2",
                PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
-    log = folder / f"{name}.log"
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=env, stdout=out, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    errors = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal"))
-              or "is not available" in line or "transient op" in line.lower()]
-    if done.returncode != 0 or errors:
+    code, log, errors = spice.run(deck, folder, name, env, markers=("is not available", "transient op"))
+    if code != 0 or errors:
         raise ModelError(f"ngspice failed on {name} ({'; '.join(errors[:2]) or 'exit code'}): see {log}")
     return log
 
@@ -402,7 +396,9 @@ def run_blocks(folder, header, netlist):
     (folder / "ac.sp").write_text(ac.replace("op\n", probe, 1))
     log = ngspice(folder / "ac.sp", folder, "ac")
     figures["ac"] = read_figures(log)
-    redefined = "redefinition of .subckt ota3, ignored" in log.read_text(errors="replace")
+    # ngspice warns of the redefinition on stderr
+    told = log.read_text(errors="replace") + log.with_suffix(".err").read_text(errors="replace")
+    redefined = "redefinition of .subckt ota3, ignored" in told
     lines = measure.post_ac(folder)
     trans = dict(line.split(" = ") for line in lines)
     return figures, {n: float(trans[f"f0_n{n}_hz"]) for n in STATES}, \

@@ -5,11 +5,10 @@
 
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
-from coaxtune import measure
+from coaxtune import measure, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -22,7 +21,6 @@ def run_deck(name, folder, drop=()):
     flat nets, which the schematic run here does not have."""
     folder.mkdir(parents=True, exist_ok=True)
     env = dict(os.environ, SPICE_USERINIT_DIR=str(ROOT / "spice"), PDK="ihp-sg13g2")
-    log = folder / f"{name}.log"
     deck = ROOT / "benches" / f"{name}.sp"
     if drop:
         lines = []
@@ -35,10 +33,8 @@ def run_deck(name, folder, drop=()):
             lines.append(line)
         deck = folder / f"{name}_hand.sp"
         deck.write_text("\n".join(lines) + "\n")
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=env, stdout=out, stderr=subprocess.STDOUT)
-    errors = [line for line in log.read_text(errors="replace").splitlines() if line.lower().startswith(("error", "fatal"))]
-    if done.returncode != 0 or errors:
+    code, log, errors = spice.run(deck, folder, name, env)
+    if code != 0 or errors:
         raise SystemExit(f"ngspice failed on benches/{name}.sp ({'; '.join(errors[:2]) or 'exit code'}): see {log}")
 
 

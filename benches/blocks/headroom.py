@@ -5,11 +5,12 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent.parent
+sys.path.insert(0, str(ROOT))
+from coaxtune import spice  # noqa: E402
 CELLS = ROOT / "cells"
 DECK = ROOT / "benches" / "blocks" / "headroom.sp"
 
@@ -97,12 +98,9 @@ def run_corner(folder, corner, found):
     deck = folder / f"headroom_{corner[0]}.sp"
     deck.write_text("\n".join(lines))
     env = dict(os.environ, SPICE_USERINIT_DIR=str(ROOT / "spice"))
-    log = folder / f"headroom_{corner[0]}.log"
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=env, stdout=out, stderr=subprocess.STDOUT)
+    code, log, errors = spice.run(deck, folder, f"headroom_{corner[0]}", env)
     text = log.read_text(errors="replace")
-    errors = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal"))]
-    if done.returncode != 0 or errors:
+    if code != 0 or errors:
         raise SystemExit(f"ngspice failed at {corner[0]} ({'; '.join(errors[:2]) or 'exit code'}): see {log}")
     values = dict(re.findall(r"^(\S+) = (\S+)$", text, flags=re.M))
     hold = float(values["hold_v"])

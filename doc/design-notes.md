@@ -544,3 +544,28 @@ faults` the fault's run failed the row at ss_hot and ss_cold (0.756 MHz;
 0.860 MHz at tt). That check then runs the whole specification on a clean
 copy at one core; it was stopped after 7 minutes, so the check's own verdict
 was not seen.
+
+### 8.6 A block-run figure lost on the landing machine
+
+The landing CI of commit 8fca445 failed row model at tt with "cdu block run:
+figure g_zc_n1_im is missing", although the same commit had passed two
+clean-clone runs here. The model's runner wrote ngspice's stdout and stderr
+to one file. ngspice buffers stdout and flushes it at 4 kB and at each
+progress line ("Reference value"), whose count depends on how fast the run
+goes, while stderr (the gmin stepping notes of each operating point) is
+written at once. When a flush fell inside a printed line, the next
+operating point's note landed in it, and `g_zc_n1_im` became
+`g_zc_n1Note: Starting dynamic gmin stepping`. Six copies of the cdu block
+deck run together on two cores here cut that line in four of the six runs,
+with 15 to 17 progress lines each.
+
+The fix is one runner, `coaxtune/spice.py`, used by the model, `make sim` and
+`make headroom`. It writes stdout to NAME.log and stderr to NAME.err, takes
+the figures from stdout alone and looks for error lines in both. The R22
+check reads the redefinition warning, which ngspice gives on stderr, from
+both files. `make blocks` keeps the two streams apart in the same way.
+tests/test_spice.py runs a stand-in simulator (tests/cases/ngspice_fake)
+that cuts a figure line with a stderr note. Three copies of the model bench
+at tt, run together on two cores on the landing's path, gave 13 to 20
+progress lines in the cdu block run and read every figure. Row model was
+met at −0.14% worst in each.
