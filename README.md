@@ -133,7 +133,8 @@ spare. The run before it, on the same circuit, took 1630 s.
 the fixture they share, and `blocks/` for the block runs. `layout/` holds
 OTA3's klayout.db script, the own rule script and the plot script.
 `coaxtune/` holds the measurement code (`measure.py`), the model
-(`model.py`) and `make sim`, and `crossings/` the crossings' configuration
+(`model.py`), `make sim` and the ngspice runner they share (`spice.py`),
+and `crossings/` the crossings' configuration
 and table. `rtl/` holds the band-select decoder, `tb/` its Icarus bench, and
 `flow/` the flow script, its constraints and the netlist writer. `signoff/` holds the
 locked limits (copied unchanged), the two configurations and the pending
