@@ -557,7 +557,9 @@ written at once. When a flush fell inside a printed line, the next
 operating point's note landed in it, and `g_zc_n1_im` became
 `g_zc_n1Note: Starting dynamic gmin stepping`. Six copies of the cdu block
 deck run together on two cores here cut that line in four of the six runs,
-with 15 to 17 progress lines each.
+with 15 to 17 progress lines each. signoff's own bench runs are not
+exposed, since it starts ngspice with a line-buffered stdout (`stdbuf -oL`,
+read in each run's run.log.cmd).
 
 The fix is one runner, `coaxtune/spice.py`, used by the model, `make sim` and
 `make headroom`. It writes stdout to NAME.log and stderr to NAME.err, takes
