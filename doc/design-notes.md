@@ -571,9 +571,10 @@ that cuts a figure line with a stderr note. Three copies of the model bench
 at tt, run together on two cores on the landing's path, gave 13 to 20
 progress lines in the cdu block run and read every figure. Row model was
 met at −0.14% worst in each.
+
 Two clean-clone `.ci/run`s after the fix were green, with SIGNOFF PASS for
-both configurations and row model met at all five corners (−0.21 to
-−0.05%). The run of commit 15cef7e was held to two cores and shared the
-machine with the other, so its `make test` took 4332 s. The run of commit
-049443e was held to the other six cores and took 1568 s. The cdu block run
-gave 12 to 23 progress lines across them.
+both configurations and row model met at all five corners. The run of
+commit 15cef7e was held to two cores and shared the machine with the other,
+so its `make test` took 4332 s. The run of commit 049443e was held to the
+other six cores and took 1568 s. The cdu block run gave 12 to 23 progress
+lines across them.
