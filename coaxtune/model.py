@@ -367,9 +367,7 @@ def fixture_copy(header, netlist):
 
 
 def ngspice(deck, folder, name):
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(ROOT / "spice"), PDK="ihp-sg13g2",
-               PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
-    code, log, errors = spice.run(deck, folder, name, env, markers=("is not available", "transient op"))
+    code, log, errors = spice.run(deck, folder, name, markers=("is not available", "transient op"))
     if code != 0 or errors:
         raise ModelError(f"ngspice failed on {name} ({'; '.join(errors[:2]) or 'exit code'}): see {log}")
     return log
@@ -531,19 +529,17 @@ def responses(folder, model, path):
     fig.savefig(path)
 
 
-# ota3 block-run figures of each mismatch sample
+# ota3 block-run figures of each mismatch sample; one garbled sample fails
 def mismatch_samples(folder):
-    logs = sorted(Path(folder).rglob("*.log"))
+    logs = sorted(Path(folder).glob("*_sample_*/run.log"))
+    if not logs:
+        raise ModelError(f"{folder}: no mismatch sample's run.log")
     samples = []
     for log in logs:
-        try:
-            figures = read_figures(log)
-        except ModelError:
-            continue
-        if "gm_n1" in figures and "gm_n4" in figures:
-            samples.append(figures)
-    if not samples:
-        raise ModelError(f"{folder}: no ota3 block run with gm_n1 and gm_n4")
+        figures = read_figures(log)
+        need(figures, "gm_n1", str(log))
+        need(figures, "gm_n4", str(log))
+        samples.append(figures)
     return samples
 
 

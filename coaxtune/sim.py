@@ -4,7 +4,6 @@
 """python3 -m coaxtune.sim BUILD_FOLDER"""
 
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -20,7 +19,6 @@ def run_deck(name, folder, drop=()):
     left out of a run-time copy: the wells' probes name the extracted OTA3's
     flat nets, which the schematic run here does not have."""
     folder.mkdir(parents=True, exist_ok=True)
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(ROOT / "spice"), PDK="ihp-sg13g2")
     deck = ROOT / "benches" / f"{name}.sp"
     if drop:
         lines = []
@@ -33,7 +31,7 @@ def run_deck(name, folder, drop=()):
             lines.append(line)
         deck = folder / f"{name}_hand.sp"
         deck.write_text("\n".join(lines) + "\n")
-    code, log, errors = spice.run(deck, folder, name, env)
+    code, log, errors = spice.run(deck, folder, name)
     if code != 0 or errors:
         raise SystemExit(f"ngspice failed on benches/{name}.sp ({'; '.join(errors[:2]) or 'exit code'}): see {log}")
 

@@ -236,6 +236,35 @@ def test_gm_spread_refuses_samples_without_mismatch():
         m.gm_spread([{"gm_n1": 26.3, "gm_n4": 105.2}])
 
 
+def write_samples(folder, texts):
+    for k, text in enumerate(texts, 1):
+        run = folder / f"tt_sample_{k}"
+        run.mkdir()
+        (run / "run.log").write_text(text)
+    (folder / "extract.log").write_text("no figures here\n")
+
+
+def test_mismatch_samples_read_each_sample_once(tmp_path):
+    write_samples(tmp_path, ["gm_n1 = 30.2\ngm_n4 = 121.0\n", "gm_n1 = 32.4\ngm_n4 = 128.8\n"])
+    samples = m.mismatch_samples(tmp_path)
+    assert [s["gm_n1"] for s in samples] == [30.2, 32.4]
+    assert [s["gm_n4"] for s in samples] == [121.0, 128.8]
+
+
+@pytest.mark.parametrize("bad", ["gm_n1 = 30.2\n", "gm_n1 = 30.2\ngm_n4 = nan\n",
+                                 "gm_n1 = 30.2\ngm_n1Note: Starting dynamic gmin stepping\n_n4 = 121.0\n"])
+def test_mismatch_samples_refuse_a_garbled_sample(tmp_path, bad):
+    write_samples(tmp_path, ["gm_n1 = 30.2\ngm_n4 = 121.0\n", bad])
+    with pytest.raises(m.ModelError):
+        m.mismatch_samples(tmp_path)
+
+
+def test_mismatch_samples_refuse_an_empty_folder(tmp_path):
+    (tmp_path / "extract.log").write_text("gm_n1 = 30.2\ngm_n4 = 121.0\n")
+    with pytest.raises(m.ModelError):
+        m.mismatch_samples(tmp_path)
+
+
 def test_monte_carlo_nominal_and_spread():
     model = {n: near_design(n) for n in m.STATES}
     f1, ratio = m.monte_carlo(model, 0.0, 0.0, count=200)

@@ -14,8 +14,9 @@ from coaxtune import spice
 CASES = Path(__file__).parent / "cases"
 
 
-def fake_env():
-    return dict(os.environ, PATH=f"{CASES / 'ngspice_fake'}{os.pathsep}{os.environ['PATH']}")
+@pytest.fixture
+def fake(monkeypatch):
+    monkeypatch.setenv("PATH", f"{CASES / 'ngspice_fake'}{os.pathsep}{os.environ['PATH']}")
 
 
 def copy_case(tmp_path, name):
@@ -24,8 +25,8 @@ def copy_case(tmp_path, name):
     return deck
 
 
-def test_figure_cut_by_stderr_is_read_whole(tmp_path):
-    code, log, errors = spice.run(copy_case(tmp_path, "ngspice_split.sh"), tmp_path, "cdu_zin", fake_env())
+def test_figure_cut_by_stderr_is_read_whole(tmp_path, fake):
+    code, log, errors = spice.run(copy_case(tmp_path, "ngspice_split.sh"), tmp_path, "cdu_zin")
     assert (code, errors) == (0, [])
     figures = m.read_figures(log)
     assert figures["g_zc_n1_im"] == pytest.approx(9.8598115102e-03, rel=1e-9)
@@ -42,23 +43,22 @@ def test_both_streams_in_one_file_lose_the_figure(tmp_path):
     assert "g_zc_n1_im" not in m.read_figures(merged)
 
 
-def test_error_on_stderr_is_caught(tmp_path):
-    code, _log, errors = spice.run(copy_case(tmp_path, "ngspice_stderr_error.sh"), tmp_path, "ota3_gm", fake_env())
+def test_error_on_stderr_is_caught(tmp_path, fake):
+    code, _log, errors = spice.run(copy_case(tmp_path, "ngspice_stderr_error.sh"), tmp_path, "ota3_gm")
     assert code == 0 and errors == ["Error: unknown subckt: ota3"]
 
 
-def test_exit_code_is_returned(tmp_path):
-    code, _log, _errors = spice.run(copy_case(tmp_path, "ngspice_exit_one.sh"), tmp_path, "ota3_gm", fake_env())
+def test_exit_code_is_returned(tmp_path, fake):
+    code, _log, _errors = spice.run(copy_case(tmp_path, "ngspice_exit_one.sh"), tmp_path, "ota3_gm")
     assert code == 1
 
 
-def test_model_refuses_an_error_on_stderr(tmp_path, monkeypatch):
-    monkeypatch.setenv("PATH", fake_env()["PATH"])
+def test_model_refuses_an_error_on_stderr(tmp_path, fake):
     with pytest.raises(m.ModelError):
         m.ngspice(copy_case(tmp_path, "ngspice_stderr_error.sh"), tmp_path, "ota3_gm")
 
 
-def test_missing_simulator_fails(tmp_path):
-    env = dict(os.environ, PATH=str(tmp_path))
+def test_missing_simulator_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(FileNotFoundError):
-        spice.run(copy_case(tmp_path, "ngspice_exit_one.sh"), tmp_path, "ota3_gm", env)
+        spice.run(copy_case(tmp_path, "ngspice_exit_one.sh"), tmp_path, "ota3_gm")

@@ -3,7 +3,6 @@
 #-------------------------------------------------------------------------------
 """python3 benches/blocks/headroom.py BUILD_FOLDER"""
 
-import os
 import re
 import sys
 from pathlib import Path
@@ -97,8 +96,7 @@ def run_corner(folder, corner, found):
     lines += [".endc", ".end", ""]
     deck = folder / f"headroom_{corner[0]}.sp"
     deck.write_text("\n".join(lines))
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(ROOT / "spice"))
-    code, log, errors = spice.run(deck, folder, f"headroom_{corner[0]}", env)
+    code, log, errors = spice.run(deck, folder, f"headroom_{corner[0]}")
     text = log.read_text(errors="replace")
     if code != 0 or errors:
         raise SystemExit(f"ngspice failed at {corner[0]} ({'; '.join(errors[:2]) or 'exit code'}): see {log}")
