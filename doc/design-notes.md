@@ -532,6 +532,14 @@ the output of `make mc` on the committed design (5 min 56 s on two cores:
 the model bench at tt, the 20-sample mismatch run, 9 s for the 10 000
 samples); the same steps run by hand before it gave the same figures.
 
+`make mc` reads the run.log of each mismatch sample, and a sample that is
+garbled or lacks gm_n1 or gm_n4 fails the run. It used to read every log
+under the run and skip any it could not use, so a damaged sample would have
+been dropped from the spread without a word. Run again after that change on
+commit e89ac35, it gave the released circuit's figures of the datasheet
+again: f0(1) 1.1023 ± 0.0436 MHz and ratio 1.9853 ± 0.0223 from 20 samples,
+with the same two plots to the byte.
+
 ### 8.5 Circuit fault of the model (R23)
 
 tests/faults/bias_ref_wide.patch draws the bias's pMOS reference xmp0 at
