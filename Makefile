@@ -71,7 +71,7 @@ crossings: setup
 mc: setup gds
 	signoff sim signoff/coaxtune.toml model --corner tt --samples 0 -j 2 --out build/mc/model
 	signoff sim crossings/crossings.toml ota3_gm --corner tt --samples 20 -j 2 --out build/mc/mismatch
-	$(PYTHON) -m coaxtune.model mc build/mc/model/spec/model/tt build/mc/mismatch/spec/ota3_gm build/mc
+	$(PYTHON) -m coaxtune.montecarlo build/mc/model/spec/model/tt build/mc/mismatch/spec/ota3_gm build/mc
 
 clean:
 	rm -rf build

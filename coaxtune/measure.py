@@ -280,7 +280,7 @@ def post_ac(folder):
     return lines
 
 
-def _windows(folder, name):
+def windows(folder, name):
     """The deck's per-state windows from NAME_windows.txt: rows of n, f0 (Hz),
     start (s), cycles (whole cycles of f0) and amp (the input tone's peak, A)."""
     table = load_table(Path(folder) / f"{name}_windows.txt")
@@ -300,7 +300,7 @@ def post_steps(folder):
     table = load_table(Path(folder) / "steps_tran.txt")
     time, bp = table["time"], column(table, "bp")
     lines = []
-    for n, f0, start, cycles, amp in _windows(folder, "steps"):
+    for n, f0, start, cycles, amp in windows(folder, "steps"):
         at_f0 = abs(tone(time, bp, f0, start, int(cycles)))
         at_3f0 = abs(tone(time, bp, 3 * f0, start, 3 * int(cycles)))
         gain, sel = gain_db(at_f0, amp), gain_db(at_f0, at_3f0)
@@ -314,7 +314,7 @@ def post_thd(folder):
     table = load_table(Path(folder) / "thd_tran.txt")
     time, bp, lp = table["time"], column(table, "bp"), column(table, "lp")
     lines = []
-    for n, f0, start, cycles, _ in _windows(folder, "thd"):
+    for n, f0, start, cycles, _ in windows(folder, "thd"):
         value = thd_db(time, bp, f0, start, int(cycles))
         low = thd_db(time, lp, f0, start, int(cycles))
         lines += [f"thd_n{int(n)}_db = {value:.3f}", f"thd_db = {value:.3f}"]

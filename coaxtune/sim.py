@@ -7,7 +7,7 @@ import math
 import sys
 from pathlib import Path
 
-from coaxtune import measure, spice
+from coaxtune import measure, plots, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -62,76 +62,11 @@ def main(argv):
     run_deck("thd", folder, drop=("wells_save.ctl", "wells_fwd.ctl"))
     thd = dict(line.split(" = ") for line in measure.post_thd(folder) if "_n" in line)
     print("THD at each state's f0, 2 uA peak (thd bench): " + ", ".join(f"n = {n} {float(thd[f'thd_n{n}_db']):.1f} dB" for n in measure.STATES))
-    plots = ROOT / "doc" / "plots"
-    plot(curves, plots / "bandpass.png")
-    plot_steps(folder, plots / "steps.png")
-    plot_thd(folder, plots / "thd.png")
+    out = ROOT / "doc" / "plots"
+    plots.bandpass(curves, out / "bandpass.png")
+    plots.steps(folder, out / "steps.png")
+    plots.harmonics(folder, out / "thd.png")
     return 0
-
-
-#---- plots --------------------------------------------------------------------
-
-def plot(curves, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fig, ax = plt.subplots(figsize=(6, 3.6), dpi=110)
-    for n, freq, bp in curves:
-        ax.semilogx(freq / 1e6, [20 * math.log10(value) for value in bp], label=f"n = {n}")
-    ax.set_xlabel("frequency (MHz)")
-    ax.set_ylabel("ibp / iin (dB)")
-    ax.set_ylim(-30, 5)
-    ax.grid(True, which="both", alpha=0.3)
-    ax.legend()
-    ax.set_title("Coaxtune bandpass, tt 1.2 V 27 C, schematic (make sim)", fontsize=9)
-    fig.tight_layout()
-    fig.savefig(path)
-    print(f"wrote {path.relative_to(ROOT)}")
-
-
-def plot_steps(folder, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    table = measure.load_table(folder / "steps_tran.txt")
-    windows = measure._windows(folder, "steps")
-    fig, ax = plt.subplots(figsize=(6, 3.2), dpi=110)
-    ax.plot(table["time"] * 1e6, measure.column(table, "bp") * 1e6, lw=0.4)
-    for n, f0, start, cycles, _ in windows:
-        ax.axvspan(start * 1e6, (start + cycles / f0) * 1e6, color="C1", alpha=0.15)
-        ax.text(start * 1e6, 1.02, f"n = {int(n)}", transform=ax.get_xaxis_transform(), fontsize=8)
-    ax.set_xlabel("time (us)")
-    ax.set_ylabel("ibp (uA)")
-    ax.grid(True, alpha=0.3)
-    ax.set_title("steps: n stepped 1 to 4, tones at f0 and 3 f0, tt, schematic (make sim)", fontsize=9, pad=14)
-    fig.tight_layout()
-    fig.savefig(path)
-    print(f"wrote {path.relative_to(ROOT)}")
-
-
-def plot_thd(folder, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    table = measure.load_table(folder / "thd_tran.txt")
-    time, bp = table["time"], measure.column(table, "bp")
-    fig, ax = plt.subplots(figsize=(6, 3.2), dpi=110)
-    for i, (n, f0, start, cycles, _) in enumerate(measure._windows(folder, "thd")):
-        k = range(1, 6)
-        amps = [abs(measure.tone(time, bp, h * f0, start, h * int(cycles))) for h in k]
-        dbc = [20 * math.log10(a / amps[0]) for a in amps]
-        ax.bar([h + 0.18 * (i - 1.5) for h in k], [d + 100 for d in dbc], bottom=-100, width=0.17, label=f"n = {int(n)}")
-    ax.set_xticks(range(1, 6))
-    ax.set_xlabel("harmonic of f0")
-    ax.set_ylabel("ibp (dBc)")
-    ax.set_ylim(-100, 5)
-    ax.grid(True, axis="y", alpha=0.3)
-    ax.legend(fontsize=8)
-    ax.set_title("thd: 2 uA peak at each state's f0, tt, schematic (make sim)", fontsize=9)
-    fig.tight_layout()
-    fig.savefig(path)
-    print(f"wrote {path.relative_to(ROOT)}")
 
 
 if __name__ == "__main__":

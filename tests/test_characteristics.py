@@ -1,15 +1,9 @@
 #-------------------------------------------------------------------------------
 # test_characteristics.py  the datasheet table generator
 #-------------------------------------------------------------------------------
-import importlib.util
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-spec = importlib.util.spec_from_file_location("characteristics", ROOT / "doc" / "characteristics.py")
-ch = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(ch)
+from coaxtune import characteristics as ch
 
 F0 = {"name": "f0_n1", "min": 0.8, "max": 1.5, "unit": "MHz"}
 THD = {"name": "thd", "max": -40.0, "unit": "dB"}

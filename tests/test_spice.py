@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from coaxtune import model as m
+from coaxtune import blocks as m
 from coaxtune import spice
 
 CASES = Path(__file__).parent / "cases"

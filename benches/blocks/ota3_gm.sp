@@ -19,6 +19,8 @@
 * idd_ota3_n4_ua, idd_outmirror_ua: supply currents.
 * tg_drop_u4_mv, tg_weak_u4_mv, gm_weak_n4: n = 4 with unit 4's TG at
 * full and at weak gate drive (the model's switch term).
+* tg_ron_u4_ohm, tg_itail_u4_ua: a replica of the TG at unit 4's own
+* terminal voltages, n = 4: its on-resistance and the tail current.
 .param vdd=1.2
 .options method=gear reltol=1e-4
 .lib cornerMOSlv.lib mos_tt
@@ -51,6 +53,13 @@ vxp xp xq dc 0 ac 0
 rsh xq vmi 1m
 c1 xq 0 2.9p
 r1 xq vmi 60k
+
+* TG replica: ota3_unit's xgp and xgn, gates fully on
+* tests/test_blocks.py holds these sizes equal to cells/ota3.spice.
+vrt rt 0 dc 0
+vrc rc 0 dc 0
+xrgp rt 0 rc vdd sg13_lv_pmos w=8u l=0.2u ng=2
+xrgn rt vdd rc 0 sg13_lv_nmos w=1u l=0.2u ng=1
 
 * outmirror: zc sinks I_Q,bp = 4 uA; ibp and ilp into next-stage nMOS diodes
 vdm vdd vddm 0
@@ -215,6 +224,19 @@ let tg_drop_u4_mv = 1000*(v(xo.xu4.t2)-v(xo.xu4.cs))
 print tg_drop_u4_mv
 let idd_ota3_n4_ua = 1e6*i(vdo)
 print idd_ota3_n4_ua
+* TG replica at unit 4's terminals: the current that drop gives
+let vt2 = v(xo.xu4.t2)
+let vcs = v(xo.xu4.cs)
+set drop4 = $&tg_drop_u4_mv
+alter vrt dc = $&vt2
+alter vrc dc = $&vcs
+op
+let tg_itail_u4_ua = 1e6*i(vrc)
+let tg_ron_u4_ohm = 1e-3*$drop4/i(vrc)
+print tg_itail_u4_ua
+print tg_ron_u4_ohm
+alter vrt dc = 0
+alter vrc dc = 0
 ac lin 1 2.2meg 2.2meg
 let gm_n4 = 1e6*mag(i(vxp))
 let ph_n4_deg = 180/pi*ph(i(vxp))
@@ -270,5 +292,7 @@ print tg_weak_u4_mv
 ac lin 1 2.2meg 2.2meg
 let gm_weak_n4 = 1e6*mag(i(vxp))
 print gm_weak_n4
+* the run's CPU time
+rusage time
 .endc
 .end
