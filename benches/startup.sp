@@ -1,8 +1,6 @@
 *-------------------------------------------------------------------------------
-* startup.sp  10 us supply ramp: settling and well bias
+* startup.sp  10 us supply ramp, then a brown-out: settling, wells
 *-------------------------------------------------------------------------------
-* settle_us counts from the ramp's end until vmid and both outputs stay
-* within 1% of their values at 200 us.
 .include fixture.spice
 * ibias and vref follow the ramp
 .param vstart=0 tramp=10u
@@ -12,35 +10,57 @@ isrc  vref  iin  dc 0
 vs1   s1    0    dc {vdd} pwl(0 0 {tramp} {vdd})
 vs0   s0    0    dc {vdd} pwl(0 0 {tramp} {vdd})
 
-*---- n = 4, then n = 1 --------------------------------------------------------
+*---- n = 1, then n = 4 with a brown-out ----------------------------------------
+* Each settling window is longer than the 100 us rows, so a slow settling
+* can fail them: 10 to 130 us after the ramp, 142 to 262 us after the
+* brown-out (down from 120 us, back at 142 us).
 .control
 save i(vmbp) i(vmlp) v(xdut.xcore.vmid)
 .include wells_save.ctl
-foreach n 4 1
-  * second run: selects held low
-  if $n = 1
-    alter @vs1[pwl] = [ 0 0 1 0 ]
-    alter @vs0[pwl] = [ 0 0 1 0 ]
-  end
-  tran 10n 200u 0 10n uic
-  * settling: within 1% of the final value
-  let vm = v(xdut.xcore.vmid)
-  let ib = i(vmbp)
-  let il = i(vmlp)
-  let last = length(vm) - 1
-  let e1 = abs(vm - vm[last]) / abs(vm[last])
-  let e2 = abs(ib - ib[last]) / abs(ib[last])
-  let e3 = abs(il - il[last]) / abs(il[last])
-  let bad = (e1 gt 0.01) + (e2 gt 0.01) + (e3 gt 0.01)
-  let tbad = time * (bad gt 0)
-  let settle_us = (vecmax(tbad) - 10u) * 1e6
-  if settle_us lt 0
-    let settle_us = 0
-  end
-  echo settle_us_n$n = $&settle_us
-  print settle_us
-  * well bias through the ramp and the settling
-  .include wells_fwd.ctl
-end
+* n = 1: selects held low
+alter @vs1[pwl] = [ 0 0 1 0 ]
+alter @vs0[pwl] = [ 0 0 1 0 ]
+tran 10n 130u 0 10n uic
+let vm = v(xdut.xcore.vmid)
+let ib = i(vmbp)
+let il = i(vmlp)
+let settle_from = 10u
+let settle_to = 130u
+set settle_name = settle_us_n1
+.include settle.ctl
+set settle_name = settle_us
+.include settle.ctl
+let wells_from = 0
+let wells_to = 130u
+set wells_name = well_fwd_mv
+.include wells_fwd.ctl
+* n = 4, brown-out from 120 us
+rusage time
+alterparam tdip = 120u
+reset
+tran 10n 262u 0 10n uic
+let vm = v(xdut.xcore.vmid)
+let ib = i(vmbp)
+let il = i(vmlp)
+let settle_from = 10u
+let settle_to = 120u
+set settle_name = settle_us_n4
+.include settle.ctl
+set settle_name = settle_us
+.include settle.ctl
+let wells_from = 0
+let wells_to = 120u
+set wells_name = well_fwd_mv
+.include wells_fwd.ctl
+* the brown-out and after
+let settle_from = 142u
+let settle_to = 262u
+set settle_name = dip_settle_us
+.include settle.ctl
+let wells_from = 120u
+let wells_to = 262u
+set wells_name = dip_well_fwd_mv
+.include wells_fwd.ctl
+rusage time
 .endc
 .end

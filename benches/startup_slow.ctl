@@ -1,19 +1,8 @@
 *-------------------------------------------------------------------------------
-* startup_slow.ctl  release level, bias-alive level and settling of a ramp
+* startup_slow.ctl  hold release level and bias-alive level of a ramp
 *-------------------------------------------------------------------------------
-* Reads tramp and the vectors sup (rising supply), hold, iref_p, iref_n, vm,
-* ib, il of the last transient; included by startup_slow.sp and its test.
-*---- settling --------------------------------------------------------------------
-let last  = length(vm) - 1
-let e1    = abs(vm - vm[last]) / abs(vm[last])
-let e2    = abs(ib - ib[last]) / abs(ib[last])
-let e3    = abs(il - il[last]) / abs(il[last])
-let bad   = (e1 gt 0.01) + (e2 gt 0.01) + (e3 gt 0.01)
-let tbad  = time * (bad gt 0)
-let settle_us = (vecmax(tbad) - tramp) * 1e6
-if settle_us lt 0
-  let settle_us = 0
-end
+* Reads tramp and the vectors sup (rising supply), hold, iref_p, iref_n of
+* the last transient; included by startup_slow.sp and its test.
 *---- hold: first assertion and last release --------------------------------------
 * high: above half the supply, once the supply passes 0.2 V
 let hi    = (hold gt 0.5 * sup) * (sup gt 0.2)
@@ -24,6 +13,7 @@ let release_v = vecmax(sup * (time le t_rel))
 let dips  = (time gt t_on) * (time lt t_rel) * (1 - hi)
 let hold_dips = mean(dips) * length(dips)
 *---- bias alive --------------------------------------------------------------------
+let last  = length(sup) - 1
 * first time the pMOS reference carries 90% of its final share of the nMOS
 * reference's current (a share: ibias itself follows the supply), once that
 * is 10% of its final value; the release itself dips it for a moment
@@ -50,4 +40,3 @@ else
     end
   end
 end
-print settle_us

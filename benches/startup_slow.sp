@@ -29,6 +29,16 @@ let vm    = v(xdut.xcore.vmid)
 let ib    = i(vmbp)
 let il    = i(vmlp)
 .include startup_slow.ctl
+* settling: a 120 us window, longer than the 100 us row
+let settle_from = 200u
+let settle_to = 320u
+set settle_name = settle_us
+.include settle.ctl
+let wells_from = 0
+let wells_to = 320u
+set wells_name = well_fwd_mv
 .include wells_fwd.ctl
+* the run's CPU time
+rusage time
 .endc
 .end

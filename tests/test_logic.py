@@ -12,10 +12,10 @@ import pytest
 ROOT = Path(__file__).parent.parent
 RTL  = (ROOT / "rtl" / "band_select.sv").read_text()
 
-pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not on PATH")
 
-
+# A check that cannot run fails: a missing iverilog is a failed test.
 def run(tmp_path, rtl=RTL, path=None):
+    assert shutil.which("iverilog") and shutil.which("vvp"), "iverilog is not on PATH: the logic bench cannot run"
     src = tmp_path / "band_select.sv"
     src.write_text(rtl)
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path / "run"))

@@ -2,16 +2,13 @@
 # test_startup_slow.py  tests of startup_slow.ctl on made-up waveforms
 #-------------------------------------------------------------------------------
 
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-CTL = Path(__file__).resolve().parent.parent / "benches" / "startup_slow.ctl"
+from spicetest import ngspice
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+CTL = Path(__file__).resolve().parent.parent / "benches" / "startup_slow.ctl"
 
 #---- ideal sources standing for the filter's nodes ----------------------------
 # the supply ramps 0 -> 1.2 V over 200 us; time in us, one point a 0.5 us step
@@ -21,23 +18,17 @@ def pwl(points):
     return " ".join(f"{t}u {v}" for t, v in points)
 
 
-def run(tmp_path, hold, iref_p, vm=None, ib=None):
+def run(tmp_path, hold, iref_p):
     """Figures the control file prints for these waveforms: {name: value}."""
-    vm = vm or [(0, 0), (200, 0.6), (320, 0.6)]
-    ib = ib or [(0, 0), (200, 4e-6), (320, 4e-6)]
     deck = f"""* startup_slow.ctl test
 vsup sup 0 pwl(0 0 200u 1.2 320u 1.2)
 vhold hold 0 pwl({pwl(hold)})
 vrn iref_n 0 pwl(0 0 200u 0.1 320u 0.1)
 vrp iref_p 0 pwl({pwl(iref_p)})
-vvm vm 0 pwl({pwl(vm)})
-vib ib 0 pwl({pwl(ib)})
 r1 sup 0 1k
 r2 hold 0 1k
 r3 iref_n 0 1k
 r4 iref_p 0 1k
-r5 vm 0 1k
-r6 ib 0 1k
 .control
 tran 0.5u 320u 0 0.5u
 let tramp  = 200u
@@ -45,18 +36,12 @@ let sup    = v(sup)
 let hold   = v(hold)
 let iref_p = v(iref_p)
 let iref_n = v(iref_n)
-let vm     = v(vm)
-let ib     = v(ib)
-let il     = v(ib)
 .include {CTL}
 .endc
 .end
 """
-    path = tmp_path / "t.sp"
-    path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return {k: float(v) for k, v in re.findall(r"^(\w+) = (\S+)$", done.stdout, flags=re.M)}
+    _, figures = ngspice(tmp_path, deck)
+    return {name: values[-1] for name, values in figures.items()}
 
 
 # hold: up with the supply, released at 160 us (0.96 V)
@@ -97,13 +82,6 @@ def test_chatter_counted(tmp_path):
     fig = run(tmp_path, hold, ALIVE_100)
     assert fig["hold_dips"] >= 3
     assert fig["release_v"] == pytest.approx(0.96, abs=0.005)
-
-
-def test_settle_from_ramp_end(tmp_path):
-    # vmid 2% low until 250 us
-    vm = [(0, 0), (200, 0.588), (250, 0.588), (250.5, 0.6), (320, 0.6)]
-    fig = run(tmp_path, HOLD_160, ALIVE_100, vm=vm)
-    assert fig["settle_us"] == pytest.approx(50, abs=1)
 
 
 def test_hold_never_released_gives_no_release_figure(tmp_path):
