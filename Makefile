@@ -23,8 +23,12 @@ test: setup
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# each bench's CPU time from its ngspice logs after each run; the logic and
+# the flow run no ngspice
 signoff:
-	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
+	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; \
+	  echo "== CPU time of $$config's benches (s, ngspice's rusage)"; \
+	  $(PYTHON) -m coaxtune.cputime build/signoff/$$(basename $$config .toml) logic flow; done
 
 #---- OTA3 layout --------------------------------------------------------------
 gds:

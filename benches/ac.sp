@@ -30,5 +30,7 @@ foreach n 1 2 3 4
   let bp = mag(i(vmbp))
   wrdata psr_n{$n}.txt bp
 end
+* the run's CPU time
+rusage time
 .endc
 .end

@@ -30,5 +30,7 @@ foreach n 1 2 3 4
   echo in_pa_rthz_n$n = $&in_pa_rthz
   print in_pa_rthz on_pa_rthz
 end
+* the run's CPU time
+rusage time
 .endc
 .end

@@ -63,5 +63,7 @@ let gm_n4_us = 1e6*mag(i(vxp))
 print gm_n4_us
 let gm_ratio = gm_n4_us/(4*$g1)
 print gm_ratio
+* the run's CPU time
+rusage time
 .endc
 .end

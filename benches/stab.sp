@@ -68,5 +68,7 @@ foreach n 1 4
     echo "{$loop}_n{$n}" >> stab_loops.txt
   end
 end
+* the run's CPU time
+rusage time
 .endc
 .end

@@ -12,9 +12,11 @@ vs0   s0    0    dc {vdd}
 *---- 40 us transient, mean over the last 20 us --------------------------------
 .control
 save i(vsup)
-tran 10n 40u
+tran 100n 40u
 meas tran isup avg i(vsup) from=20u to=40u
 let idd_ua = -isup * 1e6
 print idd_ua
+* the run's CPU time
+rusage time
 .endc
 .end

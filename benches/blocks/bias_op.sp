@@ -85,5 +85,7 @@ let vmid_n4_re = real(v(vmid))
 let vmid_n4_im = imag(v(vmid))
 print vmid_n4_re
 print vmid_n4_im
+* the run's CPU time
+rusage time
 .endc
 .end

@@ -268,5 +268,7 @@ print y_z_n4_re_us
 print y_z_n4_im_us
 alter vmz acmag=0
 alter isrc acmag=1
+* the run's CPU time
+rusage time
 .endc
 .end
