@@ -4,9 +4,9 @@ Coaxtune design review table
 1. Scope
 --------
 
-The design review of Coaxtune had three rounds. The first read the plan
+The design review of Coaxtune had three rounds. The first read the architecture
 before any circuit existed (R1 to R9). The second read the first whole circuit
-at transistor level (R10 to R19). The third read the plan for the drawn core,
+at transistor level (R10 to R19). The third read the architecture for the drawn core,
 the model and the logic (R20 to R25). Each finding needs a test or run that
 shows it handled. This table names that test or run and its result.
 
@@ -33,12 +33,12 @@ fix or the reason for none, and the test or run with its result.
      - Fix, or reason for none
      - Test or run, and result
    * - R1
-     - The mixer's 50 kΩ ∥ 1 pF loads X: gain −3.6 dB and Q 0.88 at the plan point.
+     - The mixer's 50 kΩ ∥ 1 pF loads X: gain −3.6 dB and Q 0.88 at the first design point (R1 = 26 kΩ).
      - high
      - The p conveyor is the input port: the mixer current enters its virtual ground and its output drives X. Every bench divides by the Norton source current.
      - ``steps`` gain_db per state (row main_typ): −0.23 to −0.16 dB at tt (limit ±1 dB). Block run ``cdu_zin`` at tt inside the ``model`` bench of the clean-clone CI run of cf35245: \|Zin(p)\| 492, 548 and 611 Ω at 1, 2 and 3 MHz.
    * - R2
-     - Supply ripple through vmid reaches the output with gain Q: psr 6.5% at n = 4 at the plan point.
+     - Supply ripple through vmid reaches the output with gain Q: psr 6.5% at n = 4 at the first design point.
      - high
      - Two RC sections on vmid, and 12 pF at its end (was 6 pF). The model carries vmid's ripple (from the ``bias_op`` block run) into OTA3's reference and both conveyors' references, and OTA3's own supply path into xp (from ``ota3_gm``).
      - ``ac`` psr_pct per state at every corner (row psr): 0.88 to 1.90% at tt, at most 2.06% (ff_cold, n = 4) against 5%. The 1% stretch is missed in most states; four attempts and a split of the paths are in the design notes (section 6.7). ``model`` bench, five corners: the model's psr 0.39% against 0.88% at n = 1 and 1.45% against 1.90% at n = 4 at tt; it reads 0.35 to 0.68 points low at every corner, since the conveyors' and the output mirror's own supply paths have no block run. No row judges it.
@@ -156,4 +156,4 @@ fix or the reason for none, and the test or run with its result.
      - The decoder's flow can pass its slack rows without timing anything.
      - medium
      - A virtual clock of 10 ns with input delays (4.0 ns late, 0.1 ns early) and output delays (2.0 ns, 0) that stand for the demodulator logic (flow/constraint.sdc). flow/report.py fails a slack that is not finite or missing at any output.
-     - ``flow`` bench (wt_G, ``signoff sim ... flow``): setup slack 3.363 ns slow, 3.736 ns fast; hold 0.526 ns slow, 0.276 ns fast, 5% derate, each output timed; violations 0. With the clock and delays removed, OpenSTA printed INF at every output and report.py exited 1. pytest: 1e30, INF and nan slacks fail.
+     - ``flow`` bench (``signoff sim ... flow``; the clean-clone CI run of cf35245 gave the same slacks): setup slack 3.363 ns slow, 3.736 ns fast; hold 0.526 ns slow, 0.276 ns fast, 5% derate, each output timed; violations 0. With the clock and delays removed, OpenSTA printed INF at every output and report.py exited 1. pytest: 1e30, INF and nan slacks fail.

@@ -334,13 +334,13 @@ of the xn2 sink into pm, since pm follows vdd.
   in the centre column's top row, and signoff/ota3.toml passed. psr at n = 4
   fell from 1.87 to 1.03% at ff_cold and from 1.66 to 1.05% at tt. On the
   design of attempt 9, whose gm is higher, it read 1.285% at ff_cold and
-  1.358% at tt. But a clean-clone CI run with xcp in (commit 825fe20 of a
-  session whose work did not land, so it is not in the history) failed row
+  1.358% at tt. But a clean-clone CI run with xcp in (commit 825fe20, which
+  did not land and is not in the history) failed row
   thd at ss_hot, n = 1: −37.3 dB. Without xcp the same bench gives −45.95 dB
   (`signoff sim ... thd --corner ss_hot`). Harmonic probes of the two runs
   at n = 1 put the difference in OTA3's output: the second harmonic of
   v(z) rose from −56.8 to −45.7 dB and that of v(X) from −46.8 to
-  −40.6 dB with xcp. The mechanism was not found in the time given. xcp
+  −40.6 dB with xcp. The mechanism was not found. xcp
   was taken out of the schematic and the layout.
 - **Attempt 3, larger vbp and vbpc capacitors, not kept.** xcbp and xcbpc at
   28 µm squares (1.2 pF each) on top of attempt 2 gave 0.880% at ff_cold and
@@ -379,8 +379,9 @@ ihp-sg13g2) on it under build/flow, times the routed result with OpenSTA, and
 `make flow` writes build/flow/band_select.spice, which signoff's `rebuilt`
 check holds equal to the committed netlist.
 
-Figures (wt_G, `signoff sim signoff/coaxtune.toml logic` and `... flow`,
-`--corner tt --samples 0`, and `make flow`):
+Figures (`signoff sim signoff/coaxtune.toml logic` and `... flow`,
+`--corner tt --samples 0`, and `make flow`; the clean-clone CI run of
+commit cf35245 gave the same slacks):
 
 | item | figure |
 |---|---|
