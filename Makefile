@@ -9,7 +9,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 BUILD   := build/hand
 
-.PHONY: setup test pytest signoff sim blocks headroom gds rules plot flow crossings mc clean
+.PHONY: setup test pytest signoff sim blocks headroom gds rules plot flow crossings mc overdrive clean
 
 #---- set-up -------------------------------------------------------------------
 # Python packages from one list, so a fresh machine needs nothing else.
@@ -76,6 +76,15 @@ mc: setup gds
 	signoff sim signoff/coaxtune.toml model --corner tt --samples 0 -j 2 --out build/mc/model
 	signoff sim crossings/crossings.toml ota3_gm --corner tt --samples 20 -j 2 --out build/mc/mismatch
 	$(PYTHON) -m coaxtune.montecarlo build/mc/model/spec/model/tt build/mc/mismatch/spec/ota3_gm build/mc
+
+#---- input range, outside CI -------------------------------------------------
+# THD and wells at 4 and 10 uA peak, and the recovery after a burst at 2, 4
+# and 10 uA, at ff_hot and ss_hot
+overdrive: setup gds
+	signoff sim crossings/crossings.toml thd --corner ff_hot,ss_hot --at amp=4u,10u --samples 0 \
+	  -j $(shell nproc) --out build/overdrive/thd
+	signoff sim crossings/crossings.toml overdrive --corner ff_hot,ss_hot --at amp=2u,4u,10u --samples 0 \
+	  -j $(shell nproc) --out build/overdrive/recovery
 
 clean:
 	rm -rf build
