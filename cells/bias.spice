@@ -20,7 +20,9 @@ xmn0   nr     vbn_r  vss  vss  sg13_lv_nmos  w=5u  l=2u    ng=5
 xrsn1  vbn_r  vbs1   vss     rppd          w=0.5u  l=98u   b=0
 xrsn2  vbs1   vbs    vss     rppd          w=0.5u  l=98u   b=0
 xsn    vbs    holdb  vbn  vss  sg13_lv_nmos  w=1u  l=0.13u ng=1
-xpdn   vbn    hold   vss  vss  sg13_lv_nmos  w=1u  l=0.13u ng=1
+* w=2u: vbn down about 0.1 us after hold at 0.55 V (ss_cold); cdu reads
+* hold from vbn and pulls its stage-one nodes down only then
+xpdn   vbn    hold   vss  vss  sg13_lv_nmos  w=2u  l=0.13u ng=1
 xcbn   vbn    vss    cap_cmim                w=20u l=20u
 xcbnc  vbnc   vss    cap_cmim                w=20u l=20u
 
@@ -123,7 +125,8 @@ xpdg   vgb    hold   vss  vss  sg13_lv_nmos  w=1u  l=0.13u ng=1
 * its resistor needs more supply than any bias branch; ok goes high once
 * it carries 0.80-0.86 of its current (in hold), low again below 0.46-0.49
 * (after release). Row release_slow holds its margin over the bias's alive
-* level.
+* level. A dip to 0.55 V trips it at ss only: ibias falls with the supply,
+* and at tt and ff the canary still carries 0.52 to 0.76 of its share.
 * canary: 2 uA
 xkn    k1     vbn_r  vss  vss  sg13_lv_nmos  w=1u  l=2u    ng=1
 xknc   kc     vbnc   k1   vss  sg13_lv_nmos  w=1u  l=0.5u  ng=1
@@ -135,7 +138,8 @@ xkp    kq     kp     vdd  vdd  sg13_lv_pmos  w=2u  l=2u    ng=1
 * to vdd: four NU in series (0.5 uA) and, in hold, a quarter more.
 * Sensed so that kn with no current reads ok: gmin stepping starts there,
 * and with hold high on the way the filter's operating point failed.
-* The hysteresis acts through hold (30 us), never as a fast loop.
+* The quarter more is switched by tc, not hold: on from ok's fall to the
+* end of the delay, with no fast loop through hold.
 xcu1   kd     kp     ku   vdd  sg13_lv_pmos  w=2u  l=2u    ng=1
 xcu2   ku     kp     vdd  vdd  sg13_lv_pmos  w=2u  l=2u    ng=1
 xcdd   kd     kd     vss  vss  sg13_lv_nmos  w=1u  l=2u    ng=1
@@ -144,7 +148,7 @@ xcd1   kt     vbn_r  kd1  vss  sg13_lv_nmos  w=1u  l=2u    ng=1
 xcd2   kd1    vbn_r  kd2  vss  sg13_lv_nmos  w=1u  l=2u    ng=1
 xcd3   kd2    vbn_r  kd3  vss  sg13_lv_nmos  w=1u  l=2u    ng=1
 xcd4   kd3    vbn_r  vss  vss  sg13_lv_nmos  w=1u  l=2u    ng=1
-xchs   kt     hold   kh   vss  sg13_lv_nmos  w=0.5u l=0.13u ng=1
+xchs   kt     tc     kh   vss  sg13_lv_nmos  w=0.5u l=0.13u ng=1
 xchy   kh     vbn_r  vss  vss  sg13_lv_nmos  w=0.5u l=8u    ng=1
 xctd   kt     kt     vdd  vdd  sg13_lv_pmos  w=2u  l=2u    ng=1
 xctm   kn     kt     vdd  vdd  sg13_lv_pmos  w=2u  l=2u    ng=1
@@ -159,7 +163,9 @@ xokn   ok     kn     vss  vss  sg13_lv_nmos  w=0.5u l=0.13u ng=1
 * trigger's 0.34 vdd about 30 us later (tt)
 * The sink is switched off until ok: below 0.4 V the reset cannot
 * beat it (vbn_r is up first), and tc would drop hold (slow ramp).
-xtr    tc     ok     vdd  vdd  sg13_lv_pmos  w=0.5u l=0.13u ng=1
+* w=4u: a fast dip steps tc below vss through xct (-0.38 V at ss_cold),
+* and xtr still brings it to vdd 0.5 us after ok falls; l=0.3u for leakage
+xtr    tc     ok     vdd  vdd  sg13_lv_pmos  w=4u  l=0.3u  ng=1
 xct    vdd    tc     cap_cmim                w=41u l=41u
 xts    tc     ok     t0   vss  sg13_lv_nmos  w=0.5u l=0.13u ng=1
 xmt1   t0     vbn_r  t1   vss  sg13_lv_nmos  w=0.5u l=5u   ng=1
@@ -184,11 +190,15 @@ cwsp   sp     vss    2f
 cwsn   sn     vss    2f
 cwtc   tc     vss    2f
 cwok   ok     vss    2f
-* hold = not hb0, holdb = not hold
+cwho   ho     vss    2f
+* hold = not (hb0 and ok): high as soon as ok falls, low once ok is up
+* and the delay has run out; holdb = not hold
 * l=2u on the release side: edges of tens of ns, so the release does
 * not switch every clamp and bias line at once (ngspice stopped there)
 xih_p  hold   hb0    vdd  vdd  sg13_lv_pmos  w=1u  l=0.13u ng=1
-xih_n  hold   hb0    vss  vss  sg13_lv_nmos  w=0.5u l=2u   ng=1
+xio_p  hold   ok     vdd  vdd  sg13_lv_pmos  w=1u  l=0.13u ng=1
+xih_n  hold   hb0    ho   vss  sg13_lv_nmos  w=0.5u l=2u   ng=1
+xio_n  ho     ok     vss  vss  sg13_lv_nmos  w=1u  l=0.13u ng=1
 xib_p  holdb  hold   vdd  vdd  sg13_lv_pmos  w=1u  l=2u    ng=1
 xib_n  holdb  hold   vss  vss  sg13_lv_nmos  w=0.5u l=0.13u ng=1
 * hold high, holdb low below the gates' thresholds
@@ -198,6 +208,8 @@ xchb   holdb  vss    cap_cmim                w=10u l=10u
 *---- clamps -------------------------------------------------------------------
 * vh: a second vdd/2 divider (4 x 50 kOhm, 6 uA), on only in hold
 * stiff enough to carry C1, C2 and n along the ramp; floats after release
+* It holds only with cdu's output copies off: in hold cdu pulls their
+* gates ng and pg to vss (design notes 6.2).
 xvhp   vh1    holdb  vdd  vdd  sg13_lv_pmos  w=2u  l=0.13u ng=1
 xrh1   vh1    vha    vss     rppd          w=0.5u  l=98u   b=0
 xrh2   vha    vh     vss     rppd          w=0.5u  l=98u   b=0

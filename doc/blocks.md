@@ -55,8 +55,18 @@ keeps vbp at vdd and vbn at vss, so that every current source is off, and vgb
 at vss. vgb is held low, not high: with vgb high the tails' off-leakage would
 float each bulk-driven source up until its source-well junction carried it,
 0.35 to 0.48 V of forward bias in the ramp bench; with vgb low the
-bulk-driven devices stay on and their sources rest on their drains. The other
-blocks need no hold pin.
+bulk-driven devices stay on and their sources rest on their drains. hold is
+high as soon as the level detector's output falls, so that a brown-out
+asserts it at once, and low only once the detector is satisfied and the
+delay has run out.
+
+`cdu` reads hold from the shared lines, with no pin of its own: vbn at vss
+while vbnc stays up (vbnc − vbn is 0.14 to 0.18 V in operation, 0.45 V or
+more in hold). It then pulls both conveyors' stage-one nodes ng and pg to
+vss, so that their output copies stop sinking from n, z and X. Without that,
+vgb at vss joins ng and pg to the tails' nodes near vdd, and after a
+brown-out the copies pulled X, n and z off vh towards vss (design notes,
+section 6.2). The other blocks need no hold pin.
 
 ## 5. Loops brought out for the stability bench
 
