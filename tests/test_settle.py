@@ -1,6 +1,7 @@
 #-------------------------------------------------------------------------------
 # test_settle.py  settle.ctl on made-up waveforms
 #-------------------------------------------------------------------------------
+import math
 from pathlib import Path
 
 import pytest
@@ -97,3 +98,31 @@ def test_zero_reference_gives_no_figure(tmp_path):
     ib = [(0, 4e-6), (300, 4e-6), (301, 0), (400, 0)]
     _, figures = run(tmp_path, [(200, 350)], ib=ib)
     assert "settle_0" not in figures
+
+
+@pytest.mark.parametrize("step", ["10n", "20n"])
+def test_rc_after_a_ramp_settles_as_computed(tmp_path, step):
+    """A 5 us RC behind a ramp to 0.6 V over 10 us: the error after the
+    ramp is a tau (1 - exp(-T/tau)) exp(-t/tau), within 1% after
+    tau ln(0.3 V * 0.8647 / 6 mV) = 18.83 us, at the start-up bench's steps."""
+    deck = f"""* settle.ctl on an RC
+vin in 0 pwl(0 0 10u 0.6)
+rr in out 5k
+cc out 0 1n
+vib ib 0 4u
+rib ib 0 1k
+.control
+tran {step} 130u 0 {step}
+let vm = v(out)
+let ib = v(ib)
+let il = v(ib)
+let settle_from = 10u
+let settle_to = 130u
+set settle_name = settle_rc
+.include {CTL}
+.endc
+.end
+"""
+    _, figures = ngspice(tmp_path, deck)
+    known = 5 * math.log(0.3 * (1 - math.exp(-2)) / 0.006)
+    assert figures["settle_rc"] == [pytest.approx(known, abs=0.05)]
