@@ -2,7 +2,7 @@
 * outmirror.spice  low-voltage cascode output mirrors
 *-------------------------------------------------------------------------------
 .subckt outmirror vdd vss vbp vbpc vbn vbnc zc xm ibp ilp
-* pMOS slice: main w=2u l=0.5u, short for a fast mirror pole
+* pMOS slice at zc: main w=2u l=0.5u, short for a fast mirror pole
 * cascode w=3u l=0.5u: wide, so that its low Vsg leaves the main device
 * saturated (vbpc = vbp - 0.1 V), two of them over each of zc's slices
 
@@ -21,12 +21,29 @@ xn1   s1   vbn   vss  vss  sg13_lv_nmos  w=1u   l=2u    ng=1
 xn1c  xm   vbnc  s1   vss  sg13_lv_nmos  w=1u   l=0.5u  ng=1
 
 *---- xm -> ilp, 1:4 -----------------------------------------------------------
-* one slice to four
-* xp3c is 6 mV into triode at ff_hot (make headroom); it sits in the
-* diode branch, where it moves the 1:4 ratio a little
-xp3   a3   xm    vdd  vdd  sg13_lv_pmos  w=2u   l=0.5u  ng=1
+* one small slice to four
+* 0.5u x 0.5u: their Vsg holds xm 0.56 V or more below vdd, which leaves
+* OTA3's xp2c 170 mV or more above vdsat (2 mV with 2u slices, ff_hot).
+* With 2u slices ilp's HD2 was -37 dB at ff_hot (design notes).
+* xp3 and xp4 are up to 42 mV into triode (ff_hot, make headroom), both at
+* one vds while a3 = a4. A mismatch between a3 and a4 then adds HD2, but
+* 12u cascodes, which saturate them, put HD2 on vbpc through their gates.
+xp3   a3   xm    vdd  vdd  sg13_lv_pmos  w=0.5u l=0.5u  ng=1
 xp3c  xm   vbpc  a3   vdd  sg13_lv_pmos  w=3u   l=0.5u  ng=1
-xp4   a4   xm    vdd  vdd  sg13_lv_pmos  w=8u   l=0.5u  ng=4
+xp4   a4   xm    vdd  vdd  sg13_lv_pmos  w=2u   l=0.5u  ng=4
 xp4c  ilp  vbpc  a4   vdd  sg13_lv_pmos  w=12u  l=0.5u  ng=4
+
+*---- diode quiescent, 1 uA at a3 and 4 uA at a4 -------------------------------
+* xp3 carries 3 uA - I_LP/4, so xm moves less; xp3c and ilp keep 2 uA and
+* 8 uA. xp3c and xp4c carry one density, so a3 = a4 over the swing.
+* two NU in series, 1 uA; xn3b in triode by design
+* A half-width NU missed NU/2 by up to 10% over the corners, the stack by
+* 1.4%. Any miss moves ilp's quiescent four times over.
+xn3   s3   vbn   s3b  vss  sg13_lv_nmos  w=1u   l=2u    ng=1
+xn3b  s3b  vbn   vss  vss  sg13_lv_nmos  w=1u   l=2u    ng=1
+xn3c  a3   vbnc  s3   vss  sg13_lv_nmos  w=1u   l=0.5u  ng=1
+* 2 NU + NUC, 4 uA
+xn4   s4   vbn   vss  vss  sg13_lv_nmos  w=2u   l=2u    ng=2
+xn4c  a4   vbnc  s4   vss  sg13_lv_nmos  w=2u   l=0.5u  ng=2
 
 .ends outmirror
