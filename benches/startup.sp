@@ -14,16 +14,15 @@ vs0   s0    0    dc {vdd} pwl(0 0 {tramp} {vdd})
 * Each settling window is longer than the 100 us rows, so a slow settling
 * can fail them: 10 to 130 us after the ramp, 142 to 262 us after the
 * brown-out (down from 120 us, back at 142 us).
-* 20 ns steps: the figures of 10 ns within 0.03 us and 1 mV at the five
-* corners (design notes, CI time). The slow ramp keeps 10 ns, since 20 ns
-* stopped it at the release at ss_cold.
+* 10 ns steps: at 20 ns ngspice stopped in the hold's release at tt once
+* outmirror gained its diode sinks (design notes, CI time).
 .control
 save i(vmbp) i(vmlp) v(xdut.xcore.vmid)
 .include wells_save.ctl
 * n = 1: selects held low
 alter @vs1[pwl] = [ 0 0 1 0 ]
 alter @vs0[pwl] = [ 0 0 1 0 ]
-tran 20n 130u 0 20n uic
+tran 10n 130u 0 10n uic
 let vm = v(xdut.xcore.vmid)
 let ib = i(vmbp)
 let il = i(vmlp)
@@ -41,7 +40,7 @@ set wells_name = well_fwd_mv
 rusage time
 alterparam tdip = 120u
 reset
-tran 20n 262u 0 20n uic
+tran 10n 262u 0 10n uic
 let vm = v(xdut.xcore.vmid)
 let ib = i(vmbp)
 let il = i(vmlp)
