@@ -4,15 +4,17 @@
 .subckt outmirror vdd vss vbp vbpc vbn vbnc zc xm ibp ilp
 * pMOS slice at zc: main w=2u l=0.5u, short for a fast mirror pole
 * cascode w=3u l=0.5u: wide, so that its low Vsg leaves the main device
-* saturated (vbpc = vbp - 0.1 V), two of them over each of zc's slices
+* saturated (vbpc = vbp - 0.1 V), one over each of zc's slices
 
 *---- zc -> ibp, 1:1 -----------------------------------------------------------
-* one main slice each, at 5 uA
+* two main slices each, at 5 uA
 * Small gates: zc's capacitance times the diode's nonlinear Vsg adds second
 * harmonic to ibp (four l=1u slices made 13 nA at n=4, ff_hot, against 4 nA).
-xp1   a1   zc    vdd  vdd  sg13_lv_pmos  w=2u   l=0.5u  ng=1
+* With one slice each, xp1 sat 12 mV above vdsat in a mismatch sample at
+* ff_hot, and the peaks' triode made ibp's THD -38.7 dB (design notes).
+xp1   a1   zc    vdd  vdd  sg13_lv_pmos  w=4u   l=0.5u  ng=2
 xp1c  zc   vbpc  a1   vdd  sg13_lv_pmos  w=6u   l=0.5u  ng=2
-xp2   a2   zc    vdd  vdd  sg13_lv_pmos  w=2u   l=0.5u  ng=1
+xp2   a2   zc    vdd  vdd  sg13_lv_pmos  w=4u   l=0.5u  ng=2
 xp2c  ibp  vbpc  a2   vdd  sg13_lv_pmos  w=6u   l=0.5u  ng=2
 
 *---- xm quiescent sink --------------------------------------------------------
