@@ -81,7 +81,7 @@ mc: setup gds
 # THD and wells at 4 and 10 uA peak, and the recovery after a burst at 2, 4
 # and 10 uA, at ff_hot and ss_hot
 overdrive: setup gds
-	signoff sim crossings/crossings.toml thd --corner ff_hot,ss_hot --at amp=4u,10u --samples 0 \
+	signoff sim crossings/crossings.toml thd_overdrive --corner ff_hot,ss_hot --at amp=4u,10u --samples 0 \
 	  -j $(shell nproc) --out build/overdrive/thd
 	signoff sim crossings/crossings.toml overdrive --corner ff_hot,ss_hot --at amp=2u,4u,10u --samples 0 \
 	  -j $(shell nproc) --out build/overdrive/recovery
