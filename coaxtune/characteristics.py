@@ -44,6 +44,11 @@ LABELS = {
     "startup_slow":       "settling after a 200 µs ramp",
     "release_slow":       "hold release margin, 200 µs ramp",
     "hold_chatter_slow":  "hold dips, 200 µs ramp",
+    "wells_brownout":     "well forward bias, brown-out",
+    "brownout":           "settling after a brown-out",
+    "thd_lp":             "lowpass THD at f0, 2 µA peak",
+    "thd_lp_mc":          "lowpass THD, 10 mismatch samples",
+    "pm_mc":              "phase margin, 5 mismatch samples",
 }
 
 

@@ -4,16 +4,20 @@ Coaxtune design review table
 1. Scope
 --------
 
-The design review of Coaxtune had three rounds. The first read the architecture
+The design review of Coaxtune had four rounds. The first read the architecture
 before any circuit existed (R1 to R9). The second read the first whole circuit
 at transistor level (R10 to R19). The third read the architecture for the drawn core,
-the model and the logic (R20 to R25). Each finding needs a test or run that
+the model and the logic (R20 to R25). The fourth read the drawn core, the model
+and the logic as built (R31 to R34), and ran cases the project had not run on
+that circuit (R40 to R42). Each finding needs a test or run that
 shows it handled. This table names that test or run and its result.
 
 Results are from the run named in each row. Unless a row says otherwise, the
-whole-filter figures come from the clean-clone ``signoff run
-signoff/coaxtune.toml`` of ``make test`` (recorded in the README), with OTA3
-simulated from its Magic extraction and the other blocks as schematics.
+whole-filter figures come from a clean-clone ``signoff run
+signoff/coaxtune.toml`` of ``make test``, with OTA3 simulated from its Magic
+extraction and the other blocks as schematics: that of commit cf35245 for
+rows R1 to R25, and that of commit d065bec (recorded in the README) for rows
+R31 to R42.
 Severity is high where a locked row failed or would have failed, medium where
 a margin or a claim was wrong, and low for the rest.
 
@@ -157,3 +161,38 @@ fix or the reason for none, and the test or run with its result.
      - medium
      - A virtual clock of 10 ns with input delays (4.0 ns late, 0.1 ns early) and output delays (2.0 ns, 0) that stand for the demodulator logic (flow/constraint.sdc). flow/report.py fails a slack that is not finite or missing at any output.
      - ``flow`` bench (``signoff sim ... flow``; the clean-clone CI run of cf35245 gave the same slacks): setup slack 3.363 ns slow, 3.736 ns fast; hold 0.526 ns slow, 0.276 ns fast, 5% derate, each output timed; violations 0. With the clock and delays removed, OpenSTA printed INF at every output and report.py exited 1. pytest: 1e30, INF and nan slacks fail.
+   * - R31
+     - The model's switch term cancels: g_unit = g_on/(1 − loss), then gm = n·g_unit·(1 − loss), so a change in the switch never moves f0, and its test cannot fail.
+     - medium
+     - coaxtune/model.py has a Switch term: a unit's gm is g_unit·(1 − sens·r_on·i_tail), with r_on and i_tail from a replica of unit 4's transmission gate held at the unit's terminal voltages in OTA3's block run (design notes, section 8.2).
+     - pytest (tests/test_model.py): r_on scaled by 5 and by 20 moves f0(4) by √((1 − k·loss)/(1 − loss)) − 1 within 5% of the shift; the tail current moves f0 with the drop; the terms put back the measured gm. ``model`` bench at every corner in the clean-clone CI run of d065bec: model f0 within −0.21 to +0.24% of the transistors' (limit ±5%); the replica gives r_on = 1315 Ω and 17.5 µA at tt (0.065% of a unit's gm) and 2571 Ω at ss_cold (0.67%).
+   * - R32
+     - The wells' and settling measurements that feed four binding rows have no tests; a swapped sign would pass every run.
+     - medium
+     - benches/wells.py writes windowed wells_fwd.ctl and wells_save.ctl; one benches/settle.ctl serves the 10 µs and 200 µs ramps, the brown-out and the overdrive bench.
+     - pytest (tests/test_wells.py, tests/test_settle.py): a known forward bias, a reversed junction, the swapped sign, the worse of two devices in both orders, a window, a settling waveform with a known time, an RC behind a ramp at 10 and 20 ns steps; a missing probe, vector or window gives no figure (design notes, section 9.3).
+   * - R33
+     - The lowpass output distorts: −41.6 dB at tt (n = 4) and −25.4 dB under mismatch at ff_hot, and no row holds it.
+     - high
+     - outmirror: 0.5u × 0.5u xm mirror slices hold xm low enough for OTA3's xp2c to stay saturated, and 1 µA and 4 µA sunk below the cascodes give the diodes more quiescent (design notes, section 9.1). Rows thd_lp (every corner) and thd_lp_mc (the thd_mc run's samples) of the project's own.
+     - Clean-clone CI run of d065bec: thd_lp −49.3 dB at tt, −45.0 dB at worst (ff_hot, n = 1); thd_lp_mc −40.3 dB at worst (sample 8), met by 0.3 dB on its seed. With ``--seed 7`` one sample reads −37.8 dB (design notes, section 9.2); three attempts are recorded in section 9.1.
+   * - R34
+     - Design notes and the review table name runs and documents in words outside the project's terms, where a commit or the architecture belongs; two tests skip when their tool is missing.
+     - low
+     - Rephrased in commits and the architecture's terms; tests/spicetest.py and tests/test_logic.py assert that ngspice, iverilog and vvp are on PATH.
+     - Reading of doc/design-notes.md and this table. pytest of tests/test_startup_slow.py and tests/test_logic.py with ngspice and iverilog off PATH: 11 failed, 2 passed, none skipped.
+   * - R40
+     - A brown-out to 0.55 V for 20 µs at ss_cold lets z and n fall to near 0 V in hold; the n conveyor's input device stands 523 mV over its well at the release (row 400 mV). At tt the dip does not trip the detector.
+     - high
+     - The hold asserts as soon as the level detector's ok falls; cdu pulls its stage-one nodes ng and pg to vss in hold, so the output copies no longer drag X, n and z down; xtr and xpdn are stronger (design notes, section 6.2).
+     - ``startup`` carries the dip in its n = 4 run at every corner; rows wells_brownout and brownout of the project's own. Clean-clone CI run of d065bec: wells 313, 296, 144, 347 and 216 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot; settling after the return 15.1, 31.7, 32.8, 12.6 and 12.7 µs. The dip still does not trip at tt and ff (open, design notes 6.2).
+   * - R41
+     - Phase margin under mismatch has under 3° to spare (52.8° at worst with another seed).
+     - medium
+     - Row pm_mc of the project's own: five fixed-seed mismatch samples of ``stab`` at ff_hot, at least 50°.
+     - Clean-clone CI run of d065bec: pm_mc 53.2° at worst.
+   * - R42
+     - Overdrive brings the wells near their row (374 mV at 10 µA, tt), and the datasheet states no input range.
+     - low
+     - None needed in the circuit. The datasheet's section 4.2 states the input range, from ``make overdrive`` (thd deck at 4 and 10 µA, a burst at 2, 4 and 10 µA, at ff_hot and ss_hot).
+     - ``make overdrive`` on commit d065bec, OTA3 extracted: wells 386 mV at 10 µA, ff_hot (row 400 mV); THD −35.3 dB at 4 µA and −11.5 dB at 10 µA (ff_hot, n = 4 and 1); recovery 2.12 µs at worst (ss_hot, 10 µA, n = 4).

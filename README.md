@@ -35,38 +35,45 @@ each row, its limit and its figures.
 |---|---|---|---|---|
 | f0 at n = 1 | 0.8 to 1.5 MHz | 1.101 MHz | 0.885 (ss_hot) to 1.361 MHz (ff_cold) | ac |
 | f0(4)/f0(1) | 1.7 to 2.2 | 1.988 | 1.998 (ff_hot) | ac |
-| f0(4)/f0(1), 30 fixed-seed mismatch samples at tt | 1.7 to 2.2 | worst 2.043 | | ac |
-| f0(n)/(√n f0(1)), n = 2, 3, 4 | 0.85 to 1.10 | within 0.993 to 1.001 at every corner | | ac |
-| gain at each state's f0, stepping n 1 → 4 | ±1 dB at tt, ±3 dB | −0.23 to −0.16 dB | −0.57 dB (ss_hot, n = 4) | steps |
-| selectivity, f0 over 3·f0 | ≥ 8 dB | 10.5 dB (n = 1) to 16.1 dB | 10.0 dB (ff_hot, n = 1) | steps |
-| supply ripple out, 10 mV at f0 | ≤ 5% (stretch 1%) | 0.88 to 1.90% | 2.06% (ff_cold, n = 4) | ac |
-| THD at f0, 2 µA peak | ≤ −40 dB | −58.3 dB | −45.1 dB (ss_cold, n = 1) | thd |
-| THD at f0, 10 fixed-seed mismatch samples at ff_hot | ≤ −40 dB | | −41.3 dB (sample 5) | thd |
-| well forward bias, 2 µA peak | ≤ 400 mV | 170 mV | 173 mV (ff_hot) | thd |
-| well forward bias, 10 µs supply ramp | ≤ 400 mV | 150 mV | 272 mV (ss_cold) | startup |
-| settling after the 10 µs ramp | ≤ 100 µs | 28.5 µs | 31.7 µs (ss_hot) | startup |
+| f0(4)/f0(1), 30 fixed-seed mismatch samples at tt | 1.7 to 2.2 | worst 2.052 | | ac |
+| f0(n)/(√n f0(1)), n = 2, 3, 4 | 0.85 to 1.10 | within 0.994 to 1.001 at every corner | | ac |
+| gain at each state's f0, stepping n 1 → 4 | ±1 dB at tt, ±3 dB | −0.22 to −0.13 dB | −0.54 dB (ss_hot) | steps |
+| selectivity, f0 over 3·f0 | ≥ 8 dB | 10.6 dB (n = 1) to 16.1 dB | 10.1 dB (ff_hot, n = 1) | steps |
+| supply ripple out, 10 mV at f0 | ≤ 5% (stretch 1%) | 0.87 to 1.89% | 2.06% (ff_cold, n = 4) | ac |
+| THD at f0, 2 µA peak | ≤ −40 dB | −59.4 dB | −45.5 dB (ss_cold, n = 1) | thd |
+| THD at f0, 10 fixed-seed mismatch samples at ff_hot | ≤ −40 dB | | −44.4 dB (sample 6) | thd |
+| well forward bias, 2 µA peak | ≤ 400 mV | 171 mV | 173 mV (ff_hot) | thd |
+| well forward bias, 10 µs supply ramp | ≤ 400 mV | 149 mV | 251 mV (ss_cold) | startup |
+| settling after the 10 µs ramp | ≤ 100 µs | 29.2 µs | 31.8 µs (ss_hot) | startup |
 | phase margin of each OTA loop | ≥ 50° | 58.5° | 53.8° (ff_hot, n conveyor) | stab |
-| supply current, n = 4 | ≤ 250 µA at tt | 221.5 µA | | supply |
+| supply current, n = 4 | ≤ 250 µA at tt | 226.4 µA | | supply |
 | input-referred noise at f0 (estimate from .noise) | ≤ 20 pA/√Hz (stretch) | 10.2 to 15.5 | 16.4 (ss_hot) | noise |
-| model f0 against the transistors' f0, each state | ±5% | −0.14 to −0.01% | −0.21 (ff_hot) to +0.23% (ss_hot) | model (model against schematic and extracted OTA3) |
+| model f0 against the transistors' f0, each state | ±5% | −0.14 to +0.01% | −0.21 (ff_hot) to +0.24% (ss_hot) | model (model against schematic and extracted OTA3) |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | no corner | logic (Icarus) |
 | routing and antenna violations of the decoder | 0 | 0 | no corner | flow |
 | setup and hold slack, 5% derate, slow and fast Liberty | ≥ 0 ns | setup 3.363 ns, hold 0.276 ns at worst | no corner | flow |
 
-The project's own rows on the 200 µs supply ramp (bench startup_slow) and on
-OTA3 alone follow. The hold release margin is the supply at which the
-power-on hold releases less the supply at which the bias is alive.
+The project's own rows follow: the 200 µs supply ramp (bench
+startup_slow), a brown-out to 0.55 V for 20 µs in the start-up bench, the
+lowpass output, the phase margin under mismatch, and OTA3 alone. The hold
+release margin is the supply at which the power-on hold releases less the
+supply at which the bias is alive.
 
 | row | limit | tt | worst of the four extreme corners | source |
 |---|---|---|---|---|
-| hold release margin, 200 µs ramp | ≥ 0 mV | 263 mV | 226 mV (ff_hot) | startup_slow |
-| well forward bias, 200 µs ramp | ≤ 400 mV | 105 mV | 245 mV (ss_cold) | startup_slow |
-| settling after the 200 µs ramp | ≤ 100 µs | 3.4 µs | 9.4 µs (ss_cold) | startup_slow |
+| hold release margin, 200 µs ramp | ≥ 0 mV | 265 mV | 230 mV (ff_hot) | startup_slow |
+| well forward bias, 200 µs ramp | ≤ 400 mV | 105 mV | 123 mV (ss_cold) | startup_slow |
+| settling after the 200 µs ramp | ≤ 100 µs | 3.5 µs | 9.2 µs (ss_cold) | startup_slow |
+| well forward bias through a brown-out and after | ≤ 400 mV | 313 mV | 347 mV (ff_cold) | startup |
+| settling after the brown-out's return | ≤ 100 µs | 15.1 µs | 32.8 µs (ss_hot) | startup |
+| lowpass THD at f0, 2 µA peak | ≤ −40 dB | −49.3 dB | −45.0 dB (ff_hot, n = 1) | thd |
+| lowpass THD, 10 fixed-seed mismatch samples at ff_hot | ≤ −40 dB | | −40.3 dB (sample 8) | thd |
+| phase margin, 5 fixed-seed mismatch samples at ff_hot | ≥ 50° | | 53.2° | stab |
 | OTA3 gm at n = 1, extracted, alone | 21.7 to 35.4 µS | 30.90 µS | 26.96 (ss_hot) to 34.51 µS (ff_cold) | `signoff run signoff/ota3.toml` |
 | OTA3 gm(4)/(4·gm(1)), extracted, alone | 0.95 to 1.05 | 1.000 | 0.999 to 1.003 | the same run |
 | OTA3 area, DRC errors, LVS | | 27 811 µm², 0 errors, match | | the same run |
 
-The figures are from the clean-clone run of `.ci/run` on commit cf35245 (25
+The figures are from the clean-clone run of `.ci/run` on commit d065bec (25
 December 2026). It gave SIGNOFF PASS for coaxtune and for ota3. The 1%
 supply-ripple stretch, which gates nothing, is printed as missed and stands
 in `signoff/pending`. All four planted faults were caught: the n conveyor's
@@ -74,22 +81,24 @@ compensation at a third by pm (24.2° at ff_cold), the bias reference at
 twice its width by f0_n1 (0.719 MHz at ss_hot), the decoder's exclusive or
 by logic_bench (10 failures), and the joined wells by OTA3's LVS.
 
-THD under mismatch meets its row with 1.3 dB to spare. It took a quarter more
-current in every pMOS tail, with C1 and C2 retuned to keep f0(1) at
-1.10 MHz and Q(1) at 1.2 (design notes, section 6.1). The 1% supply-ripple
-stretch is missed in most states (2.06% at worst, ff_cold), after four
-recorded attempts (design notes, section 6.7). `make crossings` ran on this
-circuit, and every locked row holds at its six crossings. The datasheet,
-doc/datasheet.md, gives every figure at every corner.
+THD under mismatch meets its row with 4.4 dB to spare, and the lowpass's
+with 0.3 dB. Another seed, outside CI, gives −38.6 and −37.8 dB (design
+notes, section 9.2). The 1% supply-ripple stretch is missed in most states
+(2.06% at worst, ff_cold), after four recorded attempts (design notes,
+section 6.7). The input range beyond the specified 2 µA peak is in the
+datasheet's section 4.2. The datasheet, doc/datasheet.md, gives every
+figure at every corner, and doc/design_review.rst the review's findings
+with the runs that cover them.
 
 The model's Monte Carlo at tt (`make mc` on commit cf35245, 10 000 samples
-of the model, its spreads from block runs with OTA3 extracted) puts f0(1)
+of the model, its spreads from block runs with OTA3 extracted) put f0(1)
 at 1.102 ± 0.044 MHz and f0(4)/f0(1) at 1.985 ± 0.022, all inside their
-rows.
+rows. It was not run again on the circuit of d065bec, whose changes leave
+OTA3 as it was. `make crossings` last ran on cf35245's circuit too.
 
 ![Bandpass responses at tt](doc/plots/bandpass.png)
 
-The plot is from `make sim`, run on commit e4c0f87: the schematic, OTA3
+The plot is from `make sim`, run on commit d065bec: the schematic, OTA3
 included (not its extraction), at tt, with the benches ac and steps run by
 hand. It gives f0(1) = 1.122 MHz, where the sign-off run with OTA3 extracted
 gives 1.101 MHz.
@@ -111,7 +120,9 @@ at the five corners, `make crossings` runs the block benches and the
 whole filter's ac, thd and stab at six crossings of the specification's
 ranges, and `make mc` runs the model's f0 Monte Carlo at tt (about 6
 minutes on two cores) and draws `doc/plots/model_mc.png` and
-`doc/plots/model_ac.png`.
+`doc/plots/model_ac.png`. `make overdrive` runs the thd deck at 4 and
+10 µA peak and the recovery from a burst at 2, 4 and 10 µA, at ff_hot and
+ss_hot.
 
 The project needs ngspice 45, KLayout, Magic, Netgen, Icarus Verilog, Yosys,
 OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 kit
@@ -122,9 +133,10 @@ OTA3, and holds each figure to the locked limits. Only its last line
 failed stands in `signoff/pending`. `.ci/run` installs what the tests use and
 runs `make test`.
 
-`make test` took 1725 s (28.8 minutes) in that clean-clone run of `.ci/run` on 8
-cores, inside the 30 minutes that the specification aims at with little to
-spare. The run before it, on the same circuit, took 1630 s.
+`make test` took 920 s (15.3 minutes) in that clean-clone run of `.ci/run`
+on 8 cores, against 1725 s in the run of cf35245, inside the 20 minutes
+aimed at before the signal path is drawn. The design notes' section 10
+gives each bench's CPU time.
 
 ## 3. Layout of the repository
 

@@ -187,6 +187,66 @@ in the README.
   before the vbn switch. The slow bench takes 20 ns steps at most (50 ns
   stopped at ff_cold, 100 ns at ss_cold).
 
+**Brown-out (R40).** The review dipped the supply to 0.55 V for 20 µs (1 µs
+edges) at ss_cold. Once the hold asserted, 5.1 µs into the dip, z and n fell
+to 0.017 V and stayed near 0.065 V through the hold after the return. The
+n conveyor's xna stood 527 mV over its well, every OTA3 unit's xmz and xms
+457 mV (row 400 mV). At tt the same dip never tripped the detector, and the
+wells reached 313 mV. The figures below are from the start-up bench's n = 4
+run, which now carries the same dip after the ramp has settled (OTA3
+extracted, `signoff sim signoff/coaxtune.toml startup`).
+
+- **Cause, found by probing the dip.** The clamps' divider was not the cause,
+  though it could not help. In hold, vgb at vss joins the conveyors'
+  stage-one nodes ng and pg to the tails' nodes near vdd, and vbn at vss cuts
+  the mirror that held them down, so ng rose to 0.53 V. The n conveyor's
+  output copies, whose vbnc cascodes stay on, then sank from n and z, and
+  from X through the clamps. At 0.55 V the 200 kΩ vh divider and its
+  mid-rail gates, with 0.275 V of drive, could not fight that, and vh itself
+  fell to 0.02 V. After the return the copies sank about 5 µA each and held
+  z and n near 0.065 V. A power-up never shows it, since ng and pg start at
+  0 V. A second cause made the hold late: the 1 µs fall steps tc 0.38 V
+  below vss through the delay's capacitor, and xtr, which charges tc back to
+  vdd, was too weak at 0.55 V.
+- **Fix.** cdu pulls ng and pg to vss in hold. It reads hold from vbn at vss
+  while vbnc stays up, through a small pMOS from vbnc gated by vbn against a
+  weak NU copy, so no pin is added. hold is now not (hb0 and ok), high as
+  soon as the detector's ok falls. The comparator's hysteresis is switched
+  by tc, so that no fast loop runs through hold. xtr is w = 4u and xpdn
+  w = 2u. The wells over the dip and after read 313, 295, 140, 347 and
+  216 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot, and the settling after
+  the return 15.1, 31.7, 32.8, 12.5 and 12.7 µs. Rows wells_brownout and
+  brownout hold them. Every start-up row is still met, and the supply
+  current at tt is 221.54 µA before and after.
+- **Attempt 1, a ratioed inverter on vbn for the pull-downs' gate.** A weak
+  pMOS pull-up (w = 0.5u, l = 20u) against an NU copy: 522 mV at ss_cold.
+  At 0.55 V the pull-up had no more drive than it must lose in operation at
+  ss_cold, so the gate rose 0.4 µs after hold, and in that time the copies
+  pulled X, n and z to 0.02 V.
+- **Attempt 2, the vbnc-to-vbn sense at w = 0.5u, l = 2u, with xpdn at
+  w = 1u.** 478 mV. The gate rose only once vbn was below 0.05 V, 0.25 µs
+  late. A pMOS of w = 1u, l = 0.5u against an NU copy of w = 0.5u, l = 4u,
+  with xpdn at w = 2u, gave 394 mV.
+- **Attempt 3, the hold still asserted through tc.** z had drooped to
+  0.22 V before hold rose, from the dip's step on tc and the weak xtr. The
+  (hb0, ok) gate and xtr at w = 4u gave 295 mV.
+- **A fast hysteresis switch stopped the slow ramp.** Switched by a fast
+  inverter of hb0, the comparator's hysteresis turned off in nanoseconds at
+  the release, and startup_slow stopped with 'timestep too small' at
+  ss_cold (node ibias). It is driven by tc instead. The new node ho between
+  the hold gate's nMOS carries a 2 fF wire load: without it the start-up
+  bench stopped at the trigger's flip at ss_hot, n = 1 (38.98 µs).
+- **Open: dips that do not trip.** At tt and at ff a 0.55 V dip does not
+  trip the detector, because ibias falls with the supply and the canary
+  still carries 0.52 to 0.76 of its share. vgb cannot follow the dip, the
+  tails starve, and z undershoots as the n conveyor's loop comes back. The
+  wells stay inside the row (347 mV at ff_cold, the largest), but over the
+  300 mV aimed at. A trip at about 0.70 of the canary's share would catch
+  ff_cold, but it would leave only about 10% of hysteresis below the 0.80
+  to 0.86 release level, and it was not taken. Dips to 0.7 and 0.85 V, run
+  by hand at tt and ss_cold in a copy of the slow-ramp bench, gave 115 to
+  155 mV and no trip. A dip that stops just at the trip level was not run.
+
 ### 6.3 Headroom (R13)
 
 `make headroom` prints vds − vdsat of every current source and cascode at
@@ -480,14 +540,36 @@ model's |ibp| and |ilp| over the transistors' |ibp| in the four states.
 C1 comes to 2.97 pF and C2 to 3.18 pF in all at tt, n = 1 (the top level's
 comment estimates 3.0 and 2.93 pF; its z estimate predates the extraction).
 
-### 8.2 Switches (R17)
+### 8.2 Switches (R17, R31)
 
 The ota3 block run prints unit 1's TG drop in each state and, at n = 4, gm
-again with unit 4's TG gates a quarter of the rail weaker on each side. The
-model takes gm per state as n·g_unit·(1 − loss) + (4 − n)·g_off: g_on and
-g_off from a fit of the four states' |gm| (the off units' leakage), loss
-from the weak pass's secant slope times the real drop (an upper estimate,
-since the tail loses current faster as its cascode nears triode).
+again with unit 4's TG gates a quarter of the rail weaker on each side. Until
+the review's R31, the model took g_unit = g_on/(1 − loss) and then
+gm = n·g_unit·(1 − loss), so the loss cancelled, and its test could not fail:
+with gm_weak_n4 changed from 105.1 to 90 µS the loss went from 0.1% to 26%
+and f0(4) stayed at 2.172987 MHz.
+
+Now the switch is a term of its own (coaxtune/model.py, Switch). A unit's gm
+is g_unit·(1 − sens·r_on·i_tail), where g_unit is its gm with no drop on the
+TG, sens the share of it lost per volt of drop, r_on the TG's on-resistance
+and i_tail the unit's tail current at the corner. The block run measures
+r_on and i_tail with a replica of unit 4's TG (the cell's xgp and xgn sizes,
+which a test holds equal) held at that unit's own terminal voltages, so that
+its current is the tail's and its drop the unit's. sens is the weak pass's
+secant slope, an upper estimate, since the tail loses current faster as its
+cascode nears triode. g_on and g_off come from a fit of the four states'
+|gm| (the off units' leakage), and g_unit = g_on/(1 − sens·r_on·i_tail).
+In the bench the product r_on·i_tail is the measured drop, so the model
+gives the measured gm. A change in the switch (its size, or its
+on-resistance at a corner) or in the tail current now moves f0: the tests
+scale r_on by 5 and by 20 and see f0(4) move by
+√((1 − k·loss)/(1 − loss)) − 1 within 5% of the shift. The block run
+refuses a replica whose r_on·i_tail misses the unit's drop by over 5%.
+
+The table below is from the design before attempt 9 of section 6.1 (the
+older form of the term, the same drops). The model bench of the clean-clone
+CI run named in the datasheet prints the new terms at each corner
+(switch_ron_ohm, switch_itail_ua, switch_loss_pct).
 
 | corner | TG drop | loss of a unit's gm | g_off | fit residual |
 |---|---|---|---|---|
@@ -500,7 +582,11 @@ since the tail loses current faster as its cascode nears triode).
 At 1.08 V the switch costs at most a third of a per cent of gm (0.16% of
 f0). At ff_hot g_off is negative: the three off units take 0.11 µS, 0.43% of
 gm_n1, from n = 1 (the fit's residual there is 0.13%). Its cause was not
-traced.
+traced. In the clean-clone CI run of commit d065bec, with OTA3
+extracted, the replica gives r_on = 1315 Ω and i_tail = 17.5 µA (23.0 mV)
+at tt, and the switch costs 0.065% of a unit's gm. At 1.08 V it costs
+0.67% (ss_cold, 2571 Ω, 45.6 mV) and 0.69% (ss_hot, 2226 Ω, 38.7 mV). The
+datasheet's section 7 lists all five corners.
 
 ### 8.3 Supply injection (R2)
 
@@ -587,3 +673,232 @@ commit 15cef7e was held to two cores and shared the machine with the other,
 so its `make test` took 4332 s. The run of commit 049443e was held to the
 other six cores and took 1568 s. The cdu block run gave 12 to 23 progress
 lines across them.
+
+## 9. Repairs before the drawings
+
+The review of the stage-3 circuit (R31 to R34) and its held-out runs (R40
+to R42) asked for the repairs below before the conveyors and the output
+mirrors are drawn. The brown-out (R40) is in section 6.2 and the model's
+switch term (R31) in section 8.2. Figures are from `signoff sim` runs of
+single benches with OTA3 extracted and the other blocks as schematics,
+unless a note names another run.
+
+### 9.1 Lowpass output (R33)
+
+The review read the lowpass output's THD at −41.6 dB at tt (n = 4) and
+−25.4 dB under mismatch at ff_hot. ilp drives the next stage, so rows
+thd_lp (every corner) and thd_lp_mc (the thd_mc run's ten samples at
+ff_hot) now hold it at −40 dB like the bandpass output.
+
+- **What made the distortion, nominal.** At ff_hot, with n = 4 held static,
+  three parts in order of size. First, OTA3's own xm current: the xm swing
+  drove xp2c, the pMOS copy's cascode with 2 mV of margin, out of
+  saturation. With xm held at a fixed voltage the branch read −46.7 dB
+  instead of −40.2 dB. Second, the xm diode swinging 2 ± 1.2 µA. Third, a
+  smaller part in the output copy.
+- **Fix.** xp3 and xp4 become 0.5u × 0.5u slices, still 1:4. Their larger
+  Vsg holds xm 0.56 V or more below vdd, which leaves xp2c 170 mV or more
+  above vdsat. A 1 µA sink at a3 (two NU in series) and a 4 µA sink at a4
+  give the diodes 3 µA − I_LP/4 and 12 µA − I_LP, while their cascodes
+  keep 2 µA and 8 µA, so ilp is still 8 µA − I_LP. A half-width NU for the
+  1 µA missed NU/2 by up to 10% over the corners, the series pair by 1.4%.
+  xp3 and xp4 are up to 42 mV into triode at ff_hot, both at one vds while
+  a3 = a4. Nominal lowpass THD, worst state: −49.4, −50.4, −46.5, −48.6
+  and −44.9 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot. The supply
+  current at tt, n = 4 rose from 221.5 to 226.4 µA.
+- **Attempt 1, four-slice copies in OTA3.** xp2 and xn3 each made of two
+  series pairs of two slices in parallel, in the cell and its layout (LVS
+  matched), with the new outmirror. The offset at xm fell from 0.39 to
+  0.24 µA rms, but the lowpass's worst sample read −39.8 dB, and the
+  bandpass's thd_mc −39.3 dB (sample 10): the 24 more extracted devices
+  shift the mismatch draws, and the same sample drawn in the former order
+  reads −46.2 dB with either OTA3. Reverted.
+- **Attempt 2, a half-width NU for the 1 µA.** Worst sample −39.56 dB, the
+  best figure seen. Dropped for the sink's 10% error over the corners.
+- **Attempt 3, 12u cascodes over xp3 and xp4, so that both saturate.**
+  Sample 10 rose to −43.5 dB, but sample 2 fell to −39.2 dB: the larger
+  cascode gates put second harmonic on vbpc, and the bandpass THD at
+  ss_cold moved to −44.4 dB. The ff_hot start-up run also stopped with
+  'timestep too small'. Reverted.
+- **Smaller tries, not kept.** A 4 µA sink at ilp with a 3 µA diode: the
+  next stage's nMOS diode holds ilp at 0.16 to 0.31 V at ff_hot, so the
+  sink's cascode left saturation (−39.3 dB nominal, −30 dB in sample 2).
+  A 3 µA sink at xm with ilp at 12 µA: −42.3 dB nominal, −37.0 dB in
+  sample 2, where a +0.84 µA offset put the diode back at 2.2 ± 1.2 µA,
+  and the port's quiescent changed. xp3 and xp4 at l = 1u: xm swung
+  240 mV peak to peak and OTA3's xn3c left saturation (−36.3 dB, n = 4).
+- **What was left under mismatch, and what is.** On commit 5ffdd2e three
+  of the ten samples at ff_hot read −39.17 (sample 2, n = 1), −39.38
+  (sample 5, n = 1) and −39.82 dB (sample 10, n = 4), the other seven
+  −40.5 dB or better. At n = 1 it is OTA3's own output distortion, which ilp
+  passes on. A DC current at X must be carried by xp, so one unit's gm
+  parks z off vmid (a 0.5 µA injection at X moves z by 16.4 mV at n = 1,
+  ff_hot), and the unit's xp carries −39.6 to −41.7 dB of second harmonic.
+  An ideal source that took that DC out of X, for diagnosis only, moved xp
+  from −41.3 to −45.7 dB and ilp from −40.0 to −45.5 dB. Sample 10 at n = 4
+  is the xp3 to xp4 mismatch acting through a3 ≠ a4 while both sit in
+  triode. The hold's repair (section 6.2) added four devices to cdu, which
+  shifted the draws of every device after them. On the same fixed seed the
+  row has since read −40.30 dB at worst (sample 8, n = 4), met by 0.3 dB,
+  both on commit ac20564's circuit and after the change of section 9.2,
+  which keeps the draws. Another seed gives −37.8 dB (section 9.2). The
+  row is met on its seed, so it is not in signoff/pending, but its margin
+  is not a design margin, and the three attempts above stand.
+
+### 9.2 THD under mismatch after the hold's repair
+
+- **Symptom.** After the hold's repair and the lowpass change, the locked
+  row thd_mc read −38.74 dB at ff_hot, sample 5, with all four states of
+  that sample at −38.7 to −39.8 dB (nominal −49.7 dB at worst). The
+  clean-clone CI run of 5ffdd2e failed on it.
+- **Cause.** Found by switching the mismatch off block by block in a copy
+  of sample 5's run (mm_ok = 0 on every MOS of a block). Each device's
+  draws follow all earlier devices', so blocks were switched off from the
+  netlist's end: with outmirror's mismatch off the sample read −45.0 to
+  −48.0 dB, with OTA3's off as well no better, and with cdu's off too
+  −50.0 dB. In sample 5 the zc diode xp1 and the ibp copy xp2, one
+  2u × 0.5u slice each, differed by 9% in current, and xp1 sat 12 mV above
+  vdsat at the operating point. The signal's peaks took it into triode.
+- **Fix.** Two slices on each side (w = 4u, ng = 2). In sample 5 xp1 sits
+  41 mV above vdsat, and the sample reads −46.5 to −49.1 dB. The row reads
+  −44.43 dB at worst (sample 6), its 40 values −63.0 to −44.4 dB. Nominal
+  THD at ff_hot is −50.7 to −54.9 dB (was −49.7 to −55.7), at ss_cold
+  −45.5 dB (was −45.1). Sizes alone changed, so the draws are unchanged.
+- **Also tried on sample 5, not kept.** xp1 and xp2 at 4u × 1u: −40.8 dB,
+  and the nominal n = 4 fell from −55.7 to −51.9 dB. At 2u × 1u: −39.1 dB.
+  Cascodes xp1c and xp2c at 12u: −41.1 dB. Both: −43.2 dB. Four slices:
+  −46.5 dB, nominal −51.1 to −53.1 dB.
+- **Open: another seed.** With `--seed 7` (ten more samples at ff_hot) the
+  bandpass reads −38.62 dB in one sample (2 of 40 values over −40 dB) and
+  the lowpass −37.84 dB in another. With the n conveyor's mismatch off, the
+  first sample reads −50.1 dB. Its output copies into z and zc carried 5%
+  and 10.5% less than the copy into n. Copies of twice the width with
+  15 kΩ of degeneration brought it to −42.7 dB and the lowpass sample to
+  −40.2 dB, but the n conveyor's phase margin fell to 50.4° at ff_hot and
+  THD at ss_cold to −40.3 dB, from the larger gates on ng. 20 kΩ gave the
+  same. Half- and third-width mirror cascodes (xnmac, xnmbc), for
+  headroom, left the sample at −38.5 dB. None was kept. The conveyors are
+  drawn in the next stage, whose budget asks for 3 dB inside the THD rows.
+
+### 9.3 Measurements under test (R32)
+
+benches/wells.py writes wells_fwd.ctl, which takes its window from
+wells_from and wells_to and its figure's name from wells_name, and
+wells_save.ctl. benches/settle.ctl takes settle_from, settle_to and
+settle_name and watches vm, ib and il. The 10 µs ramp, the brown-out, the
+200 µs ramp and the overdrive bench include the same two files. The
+pytest cases run small ngspice decks through them.
+
+- **Wells.** A pMOS whose source stands a known voltage over its well gives
+  that figure. A reversed junction prints a negative figure, and a
+  v(well) − v(source) swap is not read as forward bias. Of two devices at
+  unequal bias the worse is taken in both orders. Each probed device moves
+  the figure when it alone is biased. A window holds only what lies inside
+  it. A missing probe, an empty window and missing window bounds give no
+  figure, so the row reads the run as failed.
+- **Settling.** vmid 2% low for 50 µs settles at 50 µs. 0.5% off counts as
+  settled. Each of the three vectors alone sets the time, and a negative
+  output settles on its magnitude. Two windows in one run give two figures.
+  An RC behind a ramp settles at the computed time at 10 and 20 ns steps.
+  A missing vector, a window outside the run and a zero final value give no
+  figure.
+- **Skips.** The tests of startup_slow.ctl and of the logic bench fail when
+  ngspice or iverilog is missing (R34).
+
+### 9.4 Phase margin under mismatch (R41)
+
+Row pm_mc holds every OTA loop's phase margin at 50° or more in five
+fixed-seed mismatch samples at ff_hot, the corner of the least nominal
+margin (the n conveyor at n = 4, 53.8°). The review's other seed gave
+52.8° at worst. In the clean-clone CI run of commit d065bec the row reads
+53.2° at worst. The row is met with 3.2° to spare, against the 53° that
+the next stage budgets for the extracted loops.
+
+### 9.5 Input range (R42)
+
+`make overdrive` ran the thd deck at 4 and 10 µA peak and a burst of ten
+cycles at 2, 4 and 10 µA at ff_hot and ss_hot (commit d065bec, OTA3
+extracted). The table below gives the worst state of each run. The
+recovery is the time from the burst's end until vmid and both outputs stay
+within 1% of their quiescent values. The 2 µA THD and thd-deck wells are
+the sign-off run's (clean-clone CI run of d065bec).
+
+| corner | peak | THD bandpass | THD lowpass | wells, thd deck | wells, burst | ibp in the burst | recovery |
+|---|---|---|---|---|---|---|---|
+| ff_hot | 2 µA | −50.7 dB | −45.0 dB | 173 mV | 173 mV | 3.0 to 7.1 µA | 1.23 µs |
+| ff_hot | 4 µA | −35.3 dB | −29.8 dB | 235 mV | 236 mV | 1.0 to 9.2 µA | 1.44 µs |
+| ff_hot | 10 µA | −11.5 dB | −14.6 dB | 384 mV | 386 mV | 0.05 to 13.2 µA | 1.66 µs |
+| ss_hot | 2 µA | −46.2 dB | −46.4 dB | 169 mV | 169 mV | 3.0 to 6.9 µA | 1.56 µs |
+| ss_hot | 4 µA | −36.4 dB | −31.9 dB | 237 mV | 237 mV | 1.4 to 8.6 µA | 1.85 µs |
+| ss_hot | 10 µA | −18.8 dB | −16.8 dB | 336 mV | 335 mV | 0.02 to 10.5 µA | 2.12 µs |
+
+The specified input is 2 µA peak. At 4 µA the bandpass THD is −35 to
+−37 dB and the lowpass's −30 to −32 dB, both at n = 4. At 10 µA the
+bandpass output clips near zero, and the wells reach 386 mV at ff_hot,
+inside the 400 mV row with 14 mV to spare. Every burst recovers within
+2.2 µs.
+
+## 10. CI time
+
+In a clean-clone run of commit b2feb88 on a loaded machine, the benches'
+run time split as thd 48% (15 runs, 10 of them thd_mc's samples), startup
+16%, steps 11%, startup_slow 9%, ac 8%, model 4% and the rest 3%. Before the
+conveyors and the output mirrors are drawn, `make test` had to come down to
+20 minutes on 8 cores, so that the next stage's three extractions fit in
+30. Every deck now prints ngspice's `rusage time` before each reset and at
+its end, and `make test` tabulates each bench's CPU time from the run's
+logs (coaxtune/cputime.py).
+
+### 10.1 Cuts
+
+- **thd and steps share one stimulus.** benches/tones.spice and
+  benches/tones.ctl hold the tones, the select sequence and the DFT
+  windows. Each state lasts 12 µs (tone from 2 µs, DFT over 4 µs from
+  6.4 µs), and the transient takes 4 ns steps, where it took 80 µs at 2 ns.
+  Known answer: a linear RLC network with Q = 1.5 behind the same stimulus
+  gives gain 1 at f0, its own selectivity and no distortion at both steps,
+  and the 4 ns figures equal the 2 ns ones (tests/test_tones.py). On the
+  whole filter at ss_cold the old and new decks agreed within 0.04 dB in
+  THD and gain and 0.1 dB in selectivity.
+- **supply takes 100 ns steps.** The supply current at tt read 221.54 µA
+  before and after.
+- **startup at 20 ns steps, then back at 10 ns.** At 20 ns the start-up
+  figures agreed with 10 ns within 0.03 µs and 1 mV at the five corners
+  (commit e407e5e) in half the CPU time, and an RC behind a ramp settles at
+  the computed time at both steps (tests/test_settle.py). Once outmirror
+  gained its diode sinks (commit 5ffdd2e), the 20 ns run stopped with
+  'timestep too small' at the Schmitt trigger's flip in the hold's release
+  at tt, and the clean-clone CI run of that commit failed on it. In a copy
+  of that run at tt, 10 ns and 5 ns steps got through, and so did 20 fF on
+  hb0 at 20 ns. The bench is back at 10 ns
+  steps, which costs about 110 s a corner (212 to 219 s a corner in the
+  run below).
+- **Kept.** No row, corner, sample or state was dropped. The slow ramp
+  keeps 10 ns steps (at 20 ns it stopped at ss_cold's release).
+
+### 10.2 CPU time per bench
+
+The table below is from the clean-clone run of `.ci/run` on commit d065bec
+(8 cores, printed by `make test`). Times are ngspice's CPU seconds summed
+over each bench's runs at each corner. Mismatch samples count under their
+corner: ff_hot's thd holds thd_mc's ten samples and stab's pm_mc's five,
+and tt's ac holds ratio_mc's thirty.
+
+| bench | runs | tt | ss_cold | ss_hot | ff_cold | ff_hot | all runs | share |
+|---|---|---|---|---|---|---|---|---|
+| thd | 15 | 94 | 102 | 103 | 98 | 1116 (11 runs) | 1513 | 27% |
+| startup | 5 | 212 | 219 | 218 | 218 | 216 | 1083 | 20% |
+| ac | 35 | 717 (31 runs) | 39 | 26 | 28 | 25 | 835 | 15% |
+| startup_slow | 5 | 166 | 166 | 160 | 161 | 161 | 814 | 15% |
+| steps | 5 | 104 | 115 | 110 | 103 | 97 | 529 | 10% |
+| stab | 10 | 29 | 45 | 37 | 33 | 172 (6 runs) | 316 | 6% |
+| model | 5 | 61 | 88 | 53 | 57 | 51 | 309 | 6% |
+| noise | 5 | 23 | 33 | 24 | 19 | 16 | 115 | 2% |
+| supply | 1 | 4 | | | | | 4 | 0% |
+| all | 86 | | | | | | 5520 | 100% |
+
+OTA3's own configuration took 51 s more (its alone bench at five
+corners). `make test` took 920 s (15.3 minutes) on 8 cores, against 1725 s
+in the clean-clone run of cf35245, with two more rows under mismatch
+(thd_lp_mc reads thd_mc's run, pm_mc adds five stab runs) and the
+brown-out inside the start-up bench's n = 4 run.
