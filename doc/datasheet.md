@@ -208,7 +208,8 @@ switches. The list below says what changed here and why.
 4. **One transmission gate in each unit's tail.** The published element
    switches the split network's transistors. Here a unit is turned off by one
    transmission gate in series with its tail current source, so the switch's
-   on-resistance stays out of gm and only uses the tail's headroom at 1.08 V.
+   on-resistance does not degenerate the pair. Its drop uses the tail's
+   headroom and costs 0.03 to 0.7% of a unit's gm (section 7).
    Unit 1's gate is tied on, so that all four units match. The off units
    still leak nanoamperes at ff_hot through their gates.
 5. **OTA3 has no Miller capacitor.** It is single-stage, with no loop of its
