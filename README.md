@@ -82,8 +82,9 @@ twice its width by f0_n1 (0.719 MHz at ss_hot), the decoder's exclusive or
 by logic_bench (10 failures), and the joined wells by OTA3's LVS.
 
 THD under mismatch meets its row with 4.4 dB to spare, and the lowpass's
-with 0.3 dB. Another seed, outside CI, gives −38.6 and −37.8 dB (design
-notes, section 9.2). The 1% supply-ripple stretch is missed in most states
+with 0.3 dB. Another seed, outside CI (`signoff sim ... thd --corner
+ff_hot --seed 7` on commit d55ae6e, schematic with OTA3 extracted), gives
+−38.6 and −37.8 dB (design notes, section 9.2). The 1% supply-ripple stretch is missed in most states
 (2.06% at worst, ff_cold), after four recorded attempts (design notes,
 section 6.7). The input range beyond the specified 2 µA peak is in the
 datasheet's section 4.2. The datasheet, doc/datasheet.md, gives every

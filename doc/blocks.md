@@ -97,7 +97,7 @@ are the shared nets.
 |---|---|---|
 | z | in | bulk of the z-side device of every unit, compared with vmid |
 | xp | out | i_out(xp) = +n·gm·(v(z) − v(vmid)); gm 26.3 µS per unit at tt (23.3 to 29.5 µS over corners); sits near vmid (X) |
-| xm | out | lowpass output at quarter scale, push-pull, zero quiescent; must sit at vdd − 0.35 V or lower, so that xp2c stays saturated (outmirror holds it 0.56 V or more below vdd) |
+| xm | out | lowpass output at quarter scale, push-pull, zero quiescent; must sit at vdd − 0.35 V or lower, so that xp2c stays saturated (outmirror holds it 0.55 V or more below vdd) |
 | en1..en3, en1b..en3b | in | unit k+1 on for en_k high and en_kb low (band_select); unit 1 is always on |
 | vbn | in | not used: the nMOS loads are diode-fed, only their cascodes take vbnc |
 
@@ -108,7 +108,7 @@ The output mirror's pins; the bias lines are the shared nets.
 | pin | dir | meaning |
 |---|---|---|
 | zc | in | the n conveyor sinks I_Q,bp + In (about 5 µA plus the signal) from zc, which sits one pMOS Vsg below vdd |
-| xm | in | ota3's quarter-scale lowpass output; a 2 µA NU sink here gives the cascode's quiescent, and 1 µA more sunk below the cascode gives the diode 3 µA − I_LP/4, held 0.56 V or more below vdd |
+| xm | in | ota3's quarter-scale lowpass output; a 2 µA NU sink here gives the cascode's quiescent, and 1 µA more sunk below the cascode gives the diode 3 µA − I_LP/4, held 0.55 V or more below vdd |
 | ibp | out | the current sunk from zc (1:1), sourced into the next stage's nMOS input mirror |
 | ilp | out | 4 × the xm cascode's current = 8 µA − I_LP, sourced into the next stage's nMOS input mirror; its diode copy carries 4 µA more, sunk below its cascode |
 | vbp | in | not used: the mirrors are diode-fed, vbpc sets their cascodes |

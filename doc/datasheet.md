@@ -385,7 +385,8 @@ at, with its figure. Only the first stands in signoff/pending.
    capacitor that cancelled OTA3's mirror term reached 1.03% but cost THD
    at ss_hot and was taken out.
 2. The lowpass THD under mismatch meets its row by 0.3 dB (−40.3 dB,
-   sample 8). With another seed (`--seed 7`) one sample reads −37.8 dB, and
+   sample 8). With another seed (`--seed 7`, run outside CI on commit
+   d55ae6e, schematic with OTA3 extracted) one sample reads −37.8 dB, and
    the bandpass THD under mismatch −38.6 dB in another, against −44.4 dB
    at worst on the row's own seed. The causes are OTA3's output offset at
    n = 1 and the n conveyor's output copies. The design notes (sections

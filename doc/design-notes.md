@@ -194,7 +194,8 @@ n conveyor's xna stood 527 mV over its well, every OTA3 unit's xmz and xms
 457 mV (row 400 mV). At tt the same dip never tripped the detector, and the
 wells reached 313 mV. The figures below are from the start-up bench's n = 4
 run, which now carries the same dip after the ramp has settled (OTA3
-extracted, `signoff sim signoff/coaxtune.toml startup`).
+extracted, the other blocks schematic, `signoff sim signoff/coaxtune.toml
+startup` on commit ac20564 unless a figure names another run).
 
 - **Cause, found by probing the dip.** The clamps' divider was not the cause,
   though it could not help. In hold, vgb at vss joins the conveyors'
@@ -216,7 +217,9 @@ extracted, `signoff sim signoff/coaxtune.toml startup`).
   w = 2u. The wells over the dip and after read 313, 295, 140, 347 and
   216 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot, and the settling after
   the return 15.1, 31.7, 32.8, 12.5 and 12.7 µs. Rows wells_brownout and
-  brownout hold them. Every start-up row is still met, and the supply
+  brownout hold them. The clean-clone CI run of d065bec, after the output
+  mirror's changes, reads 313, 296, 144, 347 and 216 mV and 15.1, 31.7,
+  32.8, 12.6 and 12.7 µs. Every start-up row is still met, and the supply
   current at tt is 221.54 µA before and after.
 - **Attempt 1, a ratioed inverter on vbn for the pull-downs' gate.** A weak
   pMOS pull-up (w = 0.5u, l = 20u) against an NU copy: 522 mV at ss_cold.
@@ -697,15 +700,17 @@ ff_hot) now hold it at −40 dB like the bandpass output.
   instead of −40.2 dB. Second, the xm diode swinging 2 ± 1.2 µA. Third, a
   smaller part in the output copy.
 - **Fix.** xp3 and xp4 become 0.5u × 0.5u slices, still 1:4. Their larger
-  Vsg holds xm 0.56 V or more below vdd, which leaves xp2c 170 mV or more
+  Vsg holds xm 0.55 V or more below vdd, which leaves xp2c 170 mV or more
   above vdsat. A 1 µA sink at a3 (two NU in series) and a 4 µA sink at a4
   give the diodes 3 µA − I_LP/4 and 12 µA − I_LP, while their cascodes
   keep 2 µA and 8 µA, so ilp is still 8 µA − I_LP. A half-width NU for the
   1 µA missed NU/2 by up to 10% over the corners, the series pair by 1.4%.
   xp3 and xp4 are up to 42 mV into triode at ff_hot, both at one vds while
-  a3 = a4. Nominal lowpass THD, worst state: −49.4, −50.4, −46.5, −48.6
-  and −44.9 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot. The supply
-  current at tt, n = 4 rose from 221.5 to 226.4 µA.
+  a3 = a4. Nominal lowpass THD, worst state: −49.3, −50.4, −46.4, −48.5
+  and −45.0 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot. The supply
+  current at tt, n = 4 rose from 221.5 to 226.4 µA. These figures are from
+  the clean-clone CI run of d065bec, the attempts' below from runs of the
+  change on the circuit of b2feb88, before the hold's repair was merged.
 - **Attempt 1, four-slice copies in OTA3.** xp2 and xn3 each made of two
   series pairs of two slices in parallel, in the cell and its layout (LVS
   matched), with the new outmirror. The offset at xm fell from 0.39 to
@@ -727,21 +732,24 @@ ff_hot) now hold it at −40 dB like the bandpass output.
   sample 2, where a +0.84 µA offset put the diode back at 2.2 ± 1.2 µA,
   and the port's quiescent changed. xp3 and xp4 at l = 1u: xm swung
   240 mV peak to peak and OTA3's xn3c left saturation (−36.3 dB, n = 4).
-- **What was left under mismatch, and what is.** On commit 5ffdd2e three
-  of the ten samples at ff_hot read −39.17 (sample 2, n = 1), −39.38
+- **What was left under mismatch, and what is.** In the change's runs on
+  the circuit of b2feb88, with the new outmirror and before the hold's
+  repair was merged, three of the ten samples at ff_hot read −39.17 (sample 2, n = 1), −39.38
   (sample 5, n = 1) and −39.82 dB (sample 10, n = 4), the other seven
   −40.5 dB or better. At n = 1 it is OTA3's own output distortion, which ilp
   passes on. A DC current at X must be carried by xp, so one unit's gm
-  parks z off vmid (a 0.5 µA injection at X moves z by 16.4 mV at n = 1,
-  ff_hot), and the unit's xp carries −39.6 to −41.7 dB of second harmonic.
+  parks z off vmid (a 0.5 µA injection at X moves z by 16.0 mV at n = 1,
+  ff_hot, in an operating point of d55ae6e's circuit), and the unit's xp
+  carries −39.6 to −41.7 dB of second harmonic.
   An ideal source that took that DC out of X, for diagnosis only, moved xp
   from −41.3 to −45.7 dB and ilp from −40.0 to −45.5 dB. Sample 10 at n = 4
   is the xp3 to xp4 mismatch acting through a3 ≠ a4 while both sit in
   triode. The hold's repair (section 6.2) added four devices to cdu, which
   shifted the draws of every device after them. On the same fixed seed the
   row has since read −40.30 dB at worst (sample 8, n = 4), met by 0.3 dB,
-  both on commit ac20564's circuit and after the change of section 9.2,
-  which keeps the draws. Another seed gives −37.8 dB (section 9.2). The
+  both on the circuit of 5ffdd2e (`signoff sim ... thd --corner ff_hot` on
+  commit 7145cd8) and in the clean-clone CI run of d065bec, after the
+  change of section 9.2, which keeps the draws. Another seed gives −37.8 dB (section 9.2). The
   row is met on its seed, so it is not in signoff/pending, but its margin
   is not a design margin, and the three attempts above stand.
 
@@ -750,25 +758,31 @@ ff_hot) now hold it at −40 dB like the bandpass output.
 - **Symptom.** After the hold's repair and the lowpass change, the locked
   row thd_mc read −38.74 dB at ff_hot, sample 5, with all four states of
   that sample at −38.7 to −39.8 dB (nominal −49.7 dB at worst). The
-  clean-clone CI run of 5ffdd2e failed on it.
+  landing CI run of 5ffdd2e failed on it, and `signoff sim ... thd
+  --corner ff_hot` on commit 7145cd8 gave the same figures. Every figure
+  of this section is from the schematic with OTA3 extracted. The runs
+  with a block's mismatch off or with other sizes were copies of that
+  run's decks, outside the repository.
 - **Cause.** Found by switching the mismatch off block by block in a copy
   of sample 5's run (mm_ok = 0 on every MOS of a block). Each device's
   draws follow all earlier devices', so blocks were switched off from the
   netlist's end: with outmirror's mismatch off the sample read −45.0 to
   −48.0 dB, with OTA3's off as well no better, and with cdu's off too
   −50.0 dB. In sample 5 the zc diode xp1 and the ibp copy xp2, one
-  2u × 0.5u slice each, differed by 9% in current, and xp1 sat 12 mV above
-  vdsat at the operating point. The signal's peaks took it into triode.
+  2u × 0.5u slice each, differed by 8% in current, and xp1 sat 12 mV above
+  vdsat at the operating point (n = 1, 1.32 V). The signal's peaks took it into triode.
 - **Fix.** Two slices on each side (w = 4u, ng = 2). In sample 5 xp1 sits
-  41 mV above vdsat, and the sample reads −46.5 to −49.1 dB. The row reads
-  −44.43 dB at worst (sample 6), its 40 values −63.0 to −44.4 dB. Nominal
+  41 mV above vdsat, and the sample reads −46.5 to −49.1 dB. In the
+  clean-clone CI run of d065bec the row reads −44.43 dB at worst
+  (sample 6), its 40 values −63.0 to −44.4 dB. Nominal
   THD at ff_hot is −50.7 to −54.9 dB (was −49.7 to −55.7), at ss_cold
   −45.5 dB (was −45.1). Sizes alone changed, so the draws are unchanged.
 - **Also tried on sample 5, not kept.** xp1 and xp2 at 4u × 1u: −40.8 dB,
   and the nominal n = 4 fell from −55.7 to −51.9 dB. At 2u × 1u: −39.1 dB.
   Cascodes xp1c and xp2c at 12u: −41.1 dB. Both: −43.2 dB. Four slices:
   −46.5 dB, nominal −51.1 to −53.1 dB.
-- **Open: another seed.** With `--seed 7` (ten more samples at ff_hot) the
+- **Open: another seed.** With `--seed 7` (ten more samples at ff_hot,
+  `signoff sim ... thd` on commit d55ae6e) the
   bandpass reads −38.62 dB in one sample (2 of 40 values over −40 dB) and
   the lowpass −37.84 dB in another. With the n conveyor's mismatch off, the
   first sample reads −50.1 dB. Its output copies into z and zc carried 5%
