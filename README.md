@@ -137,7 +137,9 @@ runs `make test`.
 `make test` took 920 s (15.3 minutes) in that clean-clone run of `.ci/run`
 on 8 cores, against 1725 s in the run of cf35245, inside the 20 minutes
 aimed at before the signal path is drawn. The design notes' section 10
-gives each bench's CPU time.
+gives each bench's CPU time. A second clean-clone run, on commit 965fda7
+(comments and documents changed only), gave every figure the same and took
+902 s.
 
 ## 3. Layout of the repository
 

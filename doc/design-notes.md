@@ -915,4 +915,6 @@ OTA3's own configuration took 51 s more (its alone bench at five
 corners). `make test` took 920 s (15.3 minutes) on 8 cores, against 1725 s
 in the clean-clone run of cf35245, with two more rows under mismatch
 (thd_lp_mc reads thd_mc's run, pm_mc adds five stab runs) and the
-brown-out inside the start-up bench's n = 4 run.
+brown-out inside the start-up bench's n = 4 run. A second clean-clone run, on commit 965fda7,
+whose changes are comments and documents, gave the same values.csv and took
+902 s.
