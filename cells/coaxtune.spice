@@ -47,4 +47,9 @@ cwx  x    vss  30f
 cwn  n    vss  30f
 * iin: the pin's wire and pad-side routing
 cwi  iin  vss  50f
+* the conveyors' input wells, pb and nb, and their vmid wells, until the
+* wells are drawn and recomputed
+cwpb pb   vss  20f
+cwnb nb   vss  25f
+cwm  vmid vss  45f
 .ends coaxtune_core
