@@ -14,9 +14,10 @@ xb    vdd 0 ibias vmid vgb vbp vbpc vbn vbnc xq nq zq vgb srep srep bias
 
 *---- conveyors ----------------------------------------------------------------
 xc    vdd 0 vmid vgb vbp vbpc vbn vbnc p x n z zc p n cdu
-* input wells, junctions estimated (signoff/coaxtune.toml's top level)
-cwpb  p      0      52f
-cwnb  n      0      63f
+* the input wells' junctions, as the top level's cwpb, cwnb and cwm
+cwpb  p      0      20f
+cwnb  n      0      25f
+cwm   vmid   0      45f
 
 *---- inputs -------------------------------------------------------------------
 * 50 kOhm Norton sources to an ideal vmid, an ammeter at each pin

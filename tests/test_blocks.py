@@ -70,6 +70,21 @@ def test_top_level_passives_are_read():
     assert wires["cwz"] == pytest.approx(100e-15)
 
 
+def test_cdu_well_loads_match_the_top_level():
+    """cdu_zin carries the input wells' junctions that the top level holds."""
+    def loads(path):
+        out = {}
+        for line in path.read_text().splitlines():
+            words = line.split()
+            if words and words[0].lower() in ("cwpb", "cwnb", "cwm"):
+                out[words[0].lower()] = b.si(words[3])
+        return out
+    top = loads(b.TOP)
+    assert set(top) == {"cwpb", "cwnb", "cwm"} and all(v > 0 for v in top.values())
+    assert loads(b.ROOT / "benches" / "blocks" / "cdu_zin.sp") == top
+    assert loads(b.ROOT / "benches" / "cdu_alone.sp") == top
+
+
 def test_cdu_x_load_matches_the_block_run():
     deck = (b.ROOT / "benches" / "blocks" / "cdu_zin.sp").read_text().splitlines()
     line = next(l for l in deck if l.split()[:3] == ["c1", "xl", "0"])
