@@ -187,7 +187,7 @@ def row(items, x, y, mirror=False, gap=DEV_GAP):
 
 #---- declared tracks ----------------------------------------------------------
 class Channel:
-    """Metal3 tracks below a row, in the order the script declares.
+    """Metal3 tracks beside a row, in the order the script declares.
 
     order lists one slot a track, top first; a slot may name several nets
     whose spans do not overlap. Every pin handed to join() must have its
@@ -216,7 +216,9 @@ class Channel:
             ty = self.y[p.net]
             if p.m1:
                 blk.box("via1", p.x - VIA / 2, p.y - VIA / 2, p.x + VIA / 2, p.y + VIA / 2)
-            blk.box("m2", p.x - M2W / 2, ty - 0.15, p.x + M2W / 2, p.y + 0.15)
+            # a pin may sit above its track or below it (a resistor's far end)
+            blk.box("m2", p.x - M2W / 2, min(ty, p.y) - 0.15,
+                    p.x + M2W / 2, max(ty, p.y) + 0.15)
             blk.box("via2", p.x - VIA / 2, ty - VIA / 2, p.x + VIA / 2, ty + VIA / 2)
         for net, x in risers:
             if net in self.y:
