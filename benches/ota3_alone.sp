@@ -36,6 +36,8 @@ xlb   ibp ibp 0 0 sg13_lv_nmos w=2u l=1u ng=1
 xll   ilp ilp 0 0 sg13_lv_nmos w=2u l=1u ng=1
 
 *---- gm at each state's f0 (1.1 MHz * sqrt(n)) --------------------------------
+* and i(vxp) at 2.2 MHz in every state: each unit's own current is the
+* difference of successive states, its phase the unit's phase
 .control
 op
 set vddv = $&v(vdd)
@@ -43,18 +45,33 @@ ac lin 1 1.1meg 1.1meg
 let gm_n1_us = 1e6*mag(i(vxp))
 print gm_n1_us
 set g1 = $&gm_n1_us
+ac lin 1 2.2meg 2.2meg
+let ire = real(i(vxp))
+let iim = imag(i(vxp))
+set r1 = $&ire
+set i1 = $&iim
 alter ve1 dc=$vddv
 alter ve1b dc=0
 op
 ac lin 1 1.5556meg 1.5556meg
 let gm_n2_us = 1e6*mag(i(vxp))
 print gm_n2_us
+ac lin 1 2.2meg 2.2meg
+let ire = real(i(vxp))
+let iim = imag(i(vxp))
+set r2 = $&ire
+set i2 = $&iim
 alter ve2 dc=$vddv
 alter ve2b dc=0
 op
 ac lin 1 1.9053meg 1.9053meg
 let gm_n3_us = 1e6*mag(i(vxp))
 print gm_n3_us
+ac lin 1 2.2meg 2.2meg
+let ire = real(i(vxp))
+let iim = imag(i(vxp))
+set r3 = $&ire
+set i3 = $&iim
 alter ve3 dc=$vddv
 alter ve3b dc=0
 op
@@ -63,6 +80,26 @@ let gm_n4_us = 1e6*mag(i(vxp))
 print gm_n4_us
 let gm_ratio = gm_n4_us/(4*$g1)
 print gm_ratio
+let ire = real(i(vxp))
+let iim = imag(i(vxp))
+set r4 = $&ire
+set i4 = $&iim
+*---- unit phase at 2.2 MHz --------------------------------------------------
+let unit_phase_u1_deg = 180/pi*ph(($r1) + j($i1))
+let unit_phase_u2_deg = 180/pi*ph((($r2) - ($r1)) + j(($i2) - ($i1)))
+let unit_phase_u3_deg = 180/pi*ph((($r3) - ($r2)) + j(($i3) - ($i2)))
+let unit_phase_u4_deg = 180/pi*ph((($r4) - ($r3)) + j(($i4) - ($i3)))
+print unit_phase_u1_deg
+print unit_phase_u2_deg
+print unit_phase_u3_deg
+print unit_phase_u4_deg
+let uph = vector(4)
+let uph[0] = unit_phase_u1_deg
+let uph[1] = unit_phase_u2_deg
+let uph[2] = unit_phase_u3_deg
+let uph[3] = unit_phase_u4_deg
+let unit_phase_spread_deg = vecmax(uph) - vecmin(uph)
+print unit_phase_spread_deg
 * the run's CPU time
 rusage time
 .endc

@@ -74,7 +74,10 @@ xn3c  xm   vbnc  n3   vss   sg13_lv_nmos  w=1u    l=0.5u  ng=1
 * unit, it acts only while the unit is on and scales with n; at ff_hot the
 * off units' leakage still passes some (-0.5 deg at n=1).
 * MIM bottom plate (MINUS) on z, which carries C2 anyway
-xcl   dm   z                cap_cmim      w=5.2u  l=5.2u
+* two halves, one in each half unit; netgen adds the perimeters of parallel
+* MIMs, so one 5.2u square would not match them
+xcla  dm   z                cap_cmim      w=3.68u l=3.68u
+xclb  dm   z                cap_cmim      w=3.68u l=3.68u
 
 .ends ota3_unit
 

@@ -918,3 +918,82 @@ in the clean-clone run of cf35245, with two more rows under mismatch
 brown-out inside the start-up bench's n = 4 run. A second clean-clone run, on commit 965fda7,
 whose changes are comments and documents, gave the same values.csv and took
 902 s.
+
+## 11. OTA3 redrawn in two-dimensional common centroid
+
+`layout/ota3.py` places the half units in two rows of four columns,
+A B C D over D C B A, the lower row turned over about the centre channel.
+The single slices stand in a centred group of four slots, A B C D and
+D C B A in alternate rows. Every net's track and riser is declared in the
+script. Each half unit holds five device rows from the centre channel
+outward. These are the nMOS diodes and copies, their cascodes with the
+switch's nMOS, the bulk-driven pair in its z and vmid wells, the switch's
+pMOS beside the phase-lead MIM, and the tail beside its cascode. Metal3
+tracks and Metal4 risers lie at a 0.5 µm pitch, and a track lies 0.55 µm
+from its row. The figures below are from `signoff run signoff/ota3.toml`,
+which ends SIGNOFF PASS (DRC zero, LVS match, the fault caught), with
+124.4 × 95.0 µm, 11 819 µm².
+
+The per-unit wiring below sums each net's capacitors in the extraction
+(`signoff extract signoff/ota3.toml ota3`), in fF.
+
+| net | u1 | u2 | u3 | u4 |
+|---|---|---|---|---|
+| cs | 83.75 | 83.71 | 83.72 | 83.72 |
+| dz | 79.70 | 79.66 | 79.74 | 79.72 |
+| dm | 85.47 | 85.43 | 85.44 | 85.47 |
+| pm | 27.08 | 27.19 | 26.46 | 27.28 |
+
+The shared nets carry 225.7 fF on z, 146.2 fF on vmid, 149.2 fF on xp and
+60.7 fF on xm. The table below gives the unit phase at 2.2 MHz
+(`signoff run`, bench `alone`), in degrees.
+
+| corner | u1 | u2 | u3 | u4 | spread |
+|---|---|---|---|---|---|
+| tt | −1.418 | −1.460 | −1.396 | −1.342 | 0.118 |
+| ss_cold | −1.103 | −1.152 | −1.095 | −1.048 | 0.104 |
+| ss_hot | −1.606 | −1.678 | −1.600 | −1.526 | 0.152 |
+| ff_cold | −1.312 | −1.346 | −1.288 | −1.241 | 0.104 |
+| ff_hot | −1.703 | −1.950 | −1.894 | −1.841 | 0.246 |
+
+The spread at ff_hot misses its 0.2° target. The schematic gives −0.083°
+in every unit at tt, but a spread of 0.814° at ff_hot (u1 −0.896°, the
+others −0.08° to −0.09°). At ff_hot the off units' leakage passes a lagging
+current into xp in every state but the last, so u1, taken alone, carries
+that of the three others. The drawn wiring shifts that current and so
+the u1 figure.
+
+- **Split MIMs not matched.** netgen adds both area and perimeter of
+  parallel cap_cmim, so two 3.68 µm squares cannot match one 5.2 µm square.
+  Fix: xcl split into xcla and xclb in the cell, 3.68 µm squares.
+- **Wells too close (NW.b1, NBL.c, NBL.d).** The z and vmid wells of a half
+  unit stood 1.25 µm apart, the centre's vdd well 1.95 µm from a z well.
+  Fix: 2.85 µm between the half unit's wells, 2.4 µm more around the
+  centre group.
+- **Well notches (NBL.a).** The ties' own n-well stood 0.04 µm outside the
+  drawn well. Fix: the drawn wells reach 0.1 µm past the ties.
+- **Unequal wiring.** The centre group's risers ended at their unit's track,
+  so unit 4's dz carried 9 fF more than unit 1's (61 to 70 fF). Fix: those
+  risers and the upper half units' stubs cross the whole centre channel.
+- **Unit phase spread 0.44°.** One unit's pm riser ran beside another
+  unit's dz riser across the centre channel (7.3 fF). Fix: each unit's lines
+  keep to their own side of the slot, pm farthest out (0.134°).
+- **Area 17 006 µm².** The first cut took 137.8 × 123.4 µm against the
+  12 000 µm² target. The MIM's row set the column at 20.0 µm, and every
+  track took 0.7 µm. Fix: the tail's cascode moved beside the tail, so the
+  column takes 16.4 µm, and tracks and risers at a 0.5 µm pitch
+  (11 819 µm²).
+- **Wells of two columns too close (NW.b1, NBL.c, NBL.d).** In the
+  narrower column the vmid well of one column stood 0.75 µm from the next
+  column's z well. Fix: a well gap of 3.0 µm between the two columns of a
+  pair.
+- **Metal2 area (M2.d).** With the first track 0.55 µm from its row, a
+  gate's stub to that track covered 0.12 µm². Fix: such a stub goes on
+  past the gate contact to 0.15 µm².
+- **Unit phase spread 0.246° at ff_hot, open.** It was 0.174° at the
+  0.7 µm pitch. The centre channel alone back at 0.7 µm gave 0.209°
+  (12 914 µm²), and each unit's centre tracks reordered to keep cs and dm
+  off dz gave 0.259°. The cause is the off units' leakage (0.814° on the
+  schematic, with u1 lagging most). On the drawing u1 lags least: the
+  wiring more than offsets that current, and the denser the wiring the
+  more. The other four corners stay within 0.152°.
