@@ -15,9 +15,9 @@ xb    vdd 0 ibias vmid vgb vbp vbpc vbn vbnc xq nq zq vgb srep srep bias
 *---- conveyors ----------------------------------------------------------------
 xc    vdd 0 vmid vgb vbp vbpc vbn vbnc p x n z zc p n cdu
 * the input wells' junctions, as the top level's cwpb, cwnb and cwm
-cwpb  p      0      20f
-cwnb  n      0      25f
-cwm   vmid   0      45f
+cwpb  p      0      36f
+cwnb  n      0      44f
+cwm   vmid   0      216f
 
 *---- inputs -------------------------------------------------------------------
 * 50 kOhm Norton sources to an ideal vmid, an ammeter at each pin

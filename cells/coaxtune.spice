@@ -38,18 +38,19 @@ xc1  x  vss       cap_cmim  w=43.06u l=43.06u
 xc2  z  vss       cap_cmim  w=46.05u l=46.05u
 
 *---- estimated loads of the top nets ------------------------------------------
-* z: four z-side BD n-wells (about 18 fF each from the kit's n-well diode)
-* and 30 fF of wire. They stay with OTA3 drawn, because Magic's extraction
-* on this kit carries no n-well junction.
-cwz  z    vss  100f
-* X and n: 30 fF of wire each
+* n-well junctions of the drawn blocks, from the drawn wells' area and
+* perimeter with the kit's n-well diode at 0.6 V reverse (design notes 11.4),
+* since Magic's extraction on this kit carries none
+* z: OTA3's eight z wells (163 fF) and 30 fF of wire between the blocks
+cwz  z    vss  193f
+* the conveyors' input wells, pb and nb
+cwpb pb   vss  36f
+cwnb nb   vss  44f
+* vmid: OTA3's eight wells and the conveyors' four
+cwm  vmid vss  216f
+* wire between the blocks: X and n 30 fF each
 cwx  x    vss  30f
 cwn  n    vss  30f
 * iin: the pin's wire and pad-side routing
 cwi  iin  vss  50f
-* the conveyors' input wells, pb and nb, and their vmid wells, until the
-* wells are drawn and recomputed
-cwpb pb   vss  20f
-cwnb nb   vss  25f
-cwm  vmid vss  45f
 .ends coaxtune_core

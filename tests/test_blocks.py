@@ -67,7 +67,7 @@ def test_extraction_is_told_from_the_schematic(tmp_path):
 def test_top_level_passives_are_read():
     devices, wires = b.top_elements()
     assert "rppd" in devices["xr1"] and "cap_cmim" in devices["xc1"]
-    assert wires["cwz"] == pytest.approx(100e-15)
+    assert wires["cwz"] == pytest.approx(193e-15, rel=1e-6, abs=0)
 
 
 def test_cdu_well_loads_match_the_top_level():

@@ -23,9 +23,9 @@ xb vdd 0 ibias vmid vgb vbp vbpc vbn vbnc xl nl zl vgb srep srep bias
 
 xu vddu 0 vmid vgb vbp vbpc vbn vbnc p x n z zc p n cdu
 * the input wells' junctions, as the top level's cwpb, cwnb and cwm
-cwpb p 0 20f
-cwnb n 0 25f
-cwm vmid 0 45f
+cwpb p 0 36f
+cwnb n 0 44f
+cwm vmid 0 216f
 
 * mixer Norton source into p, with an ammeter at the pin
 isrc vq pl dc 0 ac 1
