@@ -30,16 +30,20 @@ signoff:
 	  echo "== CPU time of $$config's benches (s, ngspice's rusage)"; \
 	  $(PYTHON) -m coaxtune.cputime build/signoff/$$(basename $$config .toml) logic flow; done
 
-#---- OTA3 layout --------------------------------------------------------------
+#---- layouts ------------------------------------------------------------------
+DRAWN   := ota3 cdu outmirror
+
 gds:
 	mkdir -p build/gds
-	klayout -zz -rd out=build/gds/ota3.gds -r layout/ota3.py
+	@set -e; for cell in $(DRAWN); do \
+	  klayout -zz -rd out=build/gds/$$cell.gds -r layout/$$cell.py; done
 
 rules: gds
-	$(PYTHON) layout/rules.py build/gds/ota3.gds
+	@set -e; for cell in $(DRAWN); do $(PYTHON) layout/rules.py build/gds/$$cell.gds; done
 
 plot: gds
-	klayout -zz -rd gds=build/gds/ota3.gds -rd png=doc/plots/ota3_layout.png -r layout/plot.py
+	@set -e; for cell in $(DRAWN); do \
+	  klayout -zz -rd gds=build/gds/$$cell.gds -rd png=doc/plots/$${cell}_layout.png -r layout/plot.py; done
 
 #---- band-select flow ---------------------------------------------------------
 # stock ORFS under build/flow; writes build/flow/band_select.spice, which

@@ -88,7 +88,7 @@ def test_cdu_well_loads_match_the_top_level():
 def test_cdu_x_load_matches_the_block_run():
     deck = (b.ROOT / "benches" / "blocks" / "cdu_zin.sp").read_text().splitlines()
     line = next(l for l in deck if l.split()[:3] == ["c1", "xl", "0"])
-    assert b.si(line.split()[3]) == pytest.approx(b.CDU_X_LOAD)
+    assert b.si(line.split()[3]) == pytest.approx(b.CDU_X_LOAD, rel=1e-6, abs=0)
 
 
 #---- the switch's figures ------------------------------------------------------------
