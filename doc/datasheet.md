@@ -134,6 +134,16 @@ its extraction in the same CI run. The next table gives them.
 | gm(4)/(4·gm(1)) | 0.95 to 1.05 | 1.000 | 0.999 to 1.003 |
 | area | | 27 811 µm² | |
 
+The output mirrors alone have their own row in signoff/outmirror.toml,
+judged on their extraction with the real bias cell. The next table gives it
+from `signoff run signoff/outmirror.toml`, which gave SIGNOFF PASS.
+
+| row | limit | tt | range over the five corners |
+|---|---|---|---|
+| ibp/zc at 1 MHz | 0.98 to 1.02 | 1.002 | 1.000 (ss_cold) to 1.005 (ff_hot) |
+| ilp/(4·xm) at 1 MHz | 0.98 to 1.02 | 1.000 | 0.993 (ss_hot) to 1.007 (ff_cold) |
+| area | | 782 µm² | |
+
 ### 4.1 Brown-out
 
 Rows wells_brownout and brownout come from the 10 µs ramp bench's n = 4
@@ -190,6 +200,13 @@ OTA3's layout is drawn by layout/ota3.py and plotted by layout/plot.py
 (`make plot`, run on commit e4c0f87).
 
 ![OTA3 layout](plots/ota3_layout.png)
+
+The output mirrors' layout is drawn by layout/outmirror.py. The pMOS rows
+(top) hold zc → ibp as A B B A and xm → ilp as B B A B B, each cascode
+above its main device. The nMOS sinks (bottom) stand as xn4 xn3b xn1 xn3
+xn4, each cascode above its unit.
+
+![Output mirrors layout](plots/outmirror_layout.png)
 
 ## 6. Changes from the published element
 
@@ -324,7 +341,8 @@ SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that every failure stands in
 signoff/pending. signoff/coaxtune.toml holds the whole filter (kind models)
 with every locked row, the project's own slow-ramp rows, the model bench and
 the logic and flow benches. signoff/ota3.toml holds OTA3 drawn (kind
-analog), with DRC, LVS, extraction and its own two rows.
+analog), with DRC, LVS, extraction and its own two rows, and
+signoff/outmirror.toml the output mirrors drawn, with their own row.
 
 ### 8.1 Band-select logic
 
