@@ -169,10 +169,12 @@ CW = len(CSH) * PITCH4 + 0.4 + 2 * CTIE + 4 * SLOT
 
 #---- x places -----------------------------------------------------------------
 # edge risers | dummies | col 0 | col 1 | centre | col 2 | col 3 | dummies | edge risers
-SHARED   = ["vss", "xp", "vbnc", "vgb", "z", "vmid", "vdd", "vbpc", "vbp"]
+# Edge risers from the block's edge inward, mirrored at the right: z at
+# the edge, z and vmid each beside vss only.
+SHARED   = ["z", "vss", "vmid", "vss#2", "xp", "vbnc", "vgb", "vdd", "vbpc", "vbp"]
 EDGE_W   = len(SHARED) * PITCH4 + 0.4
 DUM_W    = Mos(blk, "pmos", DUMMY, "vdd", "vdd", "vdd", "vdd").width + DEV_GAP
-X_EDGE_L = 0.3
+X_EDGE_L = 0.2
 X_DUM_L  = EDGE_W
 # one column's vmid well faces the next one's z well: a well gap between
 COL_X    = [X_DUM_L + DUM_W + COL_GAP]
@@ -181,24 +183,30 @@ X_CEN    = COL_X[1] + TW + 2 * COL_GAP
 COL_X.append(X_CEN + CW + 2 * COL_GAP)
 COL_X.append(COL_X[2] + TW + WELL_GAP)
 X_DUM_R  = COL_X[3] + TW + COL_GAP
-X_EDGE_R = X_DUM_R + DUM_W + 0.3
+# the innermost riser 0.5 um from the dummies' well, as at the left
+X_EDGE_R = X_DUM_R + DUM_W - 0.45
 WIDTH    = X_EDGE_R + EDGE_W
 EDGE_RX  = {"L": {n: X_EDGE_L + 0.2 + k * PITCH4 for k, n in enumerate(SHARED)},
-            "R": {n: X_EDGE_R + 0.2 + k * PITCH4 for k, n in enumerate(SHARED)}}
+            "R": {n: X_EDGE_R + 0.2 + (len(SHARED) - 1 - k) * PITCH4
+                  for k, n in enumerate(SHARED)}}
 CEN_RX   = {n: X_CEN + 0.2 + k * PITCH4 for k, n in enumerate(CSH)}
 X_SLOT0  = X_CEN + len(CSH) * PITCH4 + 0.4 + CTIE
 
 #---- tracks -------------------------------------------------------------------
 # Every net's layer and track.  Metal3 tracks run in x, top first in each
-# list; Metal4 risers run in y.  z and vmid lie between quiet lines only, and
-# each unit's nets keep the same order and neighbours in every channel.
-# "U." is each unit's own track (one slot shared by the four units, spans
-# apart), "P." one slot a unit across the whole centre group; vss2, vss3 and
-# vdd2 are guard lines, joined to vss and vdd by the risers.
-ALIAS    = {"vss2": "vss", "vss3": "vss", "vdd2": "vdd"}
+# list; Metal4 risers run in y.  Each unit's nets keep the same order and
+# neighbours in every channel.  "U." is each unit's own track (one slot
+# shared by the four units, spans apart), "P." one slot a unit across the
+# whole centre group; vss2 to vss7 are guard lines, joined to vss by the
+# risers.
+# z and vmid lie between vss lines only.  vdd, vbp and vbpc carry the
+# supply's ripple, and vgb comes from a replica: beside z or vmid, each
+# made the filter's supply rejection worse.
+ALIAS    = {"vss2": "vss", "vss3": "vss", "vss4": "vss", "vss5": "vss",
+            "vss6": "vss", "vss7": "vss"}
 UNIT_CC  = ["t1", "t2", "cs", "dz", "dz1", "dm", "dm1", "n1"]
-SEPS     = ["vbpc", "vgb", "vbnc", "vdd2", "vss3"]
-CC_HEAD  = ["vss", "z", "vbp", "vmid", "vdd", "xp", "vss2", "xm"]
+SEPS     = ["vbpc", "vgb", "vbnc", "vbp", "vss3"]
+CC_HEAD  = ["vdd", "xp", "vss", "z", "vss4", "vmid", "vss2", "xm"]
 # the centre channel, Metal3 across the whole width
 CC_ORDER = list(CC_HEAD)
 for _k, _u in enumerate(TOP):
@@ -210,15 +218,15 @@ CC_ORDER.append(SEPS[4])
 LOCAL_TOP = {
     1: ["vss", "xp", "vbnc", "EN", "U.dz", "U.dz1", "U.dm", "U.dm1", "U.n1",
         "U.cs", "U.t2"],
-    2: ["vss", "z", "vgb", "vmid", "vdd", "U.cs", "U.dz", "U.dm"],
-    3: ["vdd", "z", "vbpc", "ENB", "U.t2", "U.cs", "U.dm"],
+    2: ["vss", "z", "vss4", "vmid", "vss5", "vgb", "U.cs", "U.dz", "U.dm"],
+    3: ["vdd", "vss6", "z", "vss7", "ENB", "U.t2", "U.cs", "U.dm"],
     4: ["vdd", "vbp", "vbpc", "U.t1", "U.t2"],
 }
 LOCAL_BOT = {
     0: ["U.dz", "U.dz1", "U.dm", "U.dm1", "U.n1", "vss"],
     1: ["vss", "xp", "vbnc", "U.dz", "U.dz1", "U.dm", "U.dm1", "U.n1"],
-    2: ["vss", "z", "vgb", "vmid", "vdd", "U.cs", "U.dz", "U.dm"],
-    3: ["vdd", "z", "vbpc", "U.dm"],
+    2: ["vss", "z", "vss4", "vmid", "vss5", "vgb", "U.cs", "U.dz", "U.dm"],
+    3: ["vdd", "vss6", "z", "vss7", "U.dm"],
     4: ["vdd", "vbp", "vbpc", "U.t1", "U.t2"],
 }
 # centre group's channels, by the row above them (row 0 nearest the centre
@@ -447,7 +455,7 @@ for side in ("L", "R"):
     for net, xr in EDGE_RX[side].items():
         names = [nm for nm, ch, pins, _, reg in chans
                  if reg[0] in ("top", "bot") and nm.endswith(side)
-                 and any(base_net(t) == net for t in ch.y)]
+                 and any(base_net(t) == base_net(net) for t in ch.y)]
         risers.append((net, xr, names, True))
 for net, xr in CEN_RX.items():
     names = [nm for nm, ch, pins, _, reg in chans
@@ -523,7 +531,8 @@ for nm, ch, pins, (x0, x1), reg in chans:
     except ValueError as e:
         raise ValueError("%s: %s" % (nm, e))
 # the centre channel: every line across the whole width
-rs = [(t, X_EDGE_L + 0.1) for t in cc.y] + [(t, WIDTH - 0.1) for t in cc.y]
+X_OUT = (min(EDGE_RX["L"].values()), max(EDGE_RX["R"].values()))
+rs = [(t, X_OUT[0]) for t in cc.y] + [(t, X_OUT[1]) for t in cc.y]
 for net, xr, names, to_cc, ys in drawn:
     if to_cc:
         rs += [(t, xr) for t in cc.y if base_net(t) == base_net(net)]

@@ -930,31 +930,64 @@ outward. These are the nMOS diodes and copies, their cascodes with the
 switch's nMOS, the bulk-driven pair in its z and vmid wells, the switch's
 pMOS beside the phase-lead MIM, and the tail beside its cascode. Metal3
 tracks and Metal4 risers lie at a 0.5 µm pitch, and a track lies 0.55 µm
-from its row. The figures below are from `signoff run signoff/ota3.toml`,
-which ends SIGNOFF PASS (DRC zero, LVS match, the fault caught), with
-124.4 × 95.0 µm, 11 819 µm².
+from its row. z and vmid lie between vss lines on every layer where they
+run. On Metal3 each has a vss guard on either side, and at the two edges
+the z riser stands outermost with vss beside it, then vmid between two vss
+risers. The figures below are from `signoff run signoff/ota3.toml`, which
+ends SIGNOFF PASS (DRC zero, LVS match, the fault caught), with
+124.1 × 96.4 µm, 11 957 µm². The wells are as before. The eight z wells
+take 530.9 µm² with 263.7 µm of perimeter, the eight vmid wells 365.7 µm²
+with 216.5 µm, and the eighteen vdd wells 1 693.8 µm² with 668.7 µm.
 
 The per-unit wiring below sums each net's capacitors in the extraction
 (`signoff extract signoff/ota3.toml ota3`), in fF.
 
 | net | u1 | u2 | u3 | u4 |
 |---|---|---|---|---|
-| cs | 83.75 | 83.71 | 83.72 | 83.72 |
-| dz | 79.70 | 79.66 | 79.74 | 79.72 |
-| dm | 85.47 | 85.43 | 85.44 | 85.47 |
+| cs | 85.42 | 85.37 | 85.37 | 85.38 |
+| dz | 80.12 | 80.08 | 80.15 | 80.13 |
+| dm | 85.96 | 85.91 | 85.92 | 85.95 |
 | pm | 27.08 | 27.19 | 26.46 | 27.28 |
 
-The shared nets carry 225.7 fF on z, 146.2 fF on vmid, 149.2 fF on xp and
-60.7 fF on xm. The table below gives the unit phase at 2.2 MHz
-(`signoff run`, bench `alone`), in degrees.
+The shared nets carry 216.6 fF on z, 147.3 fF on vmid, 150.3 fF on xp and
+62.3 fF on xm. The table below gives the coupling of z and vmid to the
+lines that carry supply ripple, in fF, before and after the vss guards.
+
+| pair | guards by bias lines | guards by vss |
+|---|---|---|
+| z to vdd | 30.9 | 1.9 |
+| z to vbp | 18.4 | 0.4 |
+| z to vbpc | 26.6 | 0.3 |
+| z to vgb | 54.5 | 10.2 |
+| vmid to vdd | 62.5 | 0.2 |
+| vmid to vbp | 18.3 | 0.4 |
+| vmid to vbpc | 0.3 | 0.1 |
+| vmid to vgb | 33.3 | 7.3 |
+
+What is left to vgb lies in the bulk-driven devices themselves. Their gate
+straps and gate contacts stand over their own z and vmid wells, and an
+extraction of the devices alone, up to Metal1, gives 15.6 fF of the
+17.5 fF. The ac bench at tt (`signoff sim signoff/coaxtune.toml ac`) gives
+the supply ripple in % below, with f0(1) at 1.042 MHz.
+
+| OTA3 | n = 1 | n = 2 | n = 3 | n = 4 |
+|---|---|---|---|---|
+| schematic | 0.77 | 1.02 | 1.25 | 1.47 |
+| drawn, guards by bias lines | 1.54 | 2.11 | 2.57 | 2.98 |
+| drawn, guards by vss | 1.13 | 1.50 | 1.85 | 2.13 |
+
+The rest of the excess lies on other nets. xp meets vdd for 29.7 fF,
+xm meets vbpc for 20.9 fF, and u3's n1 and u4's t1 lie beside vbp in the
+centre channel (18 and 19 fF). The table below gives the unit phase at
+2.2 MHz (`signoff run`, bench `alone`), in degrees.
 
 | corner | u1 | u2 | u3 | u4 | spread |
 |---|---|---|---|---|---|
-| tt | −1.418 | −1.460 | −1.396 | −1.342 | 0.118 |
-| ss_cold | −1.103 | −1.152 | −1.095 | −1.048 | 0.104 |
-| ss_hot | −1.606 | −1.678 | −1.600 | −1.526 | 0.152 |
-| ff_cold | −1.312 | −1.346 | −1.288 | −1.241 | 0.104 |
-| ff_hot | −1.703 | −1.950 | −1.894 | −1.841 | 0.246 |
+| tt | −1.461 | −1.501 | −1.435 | −1.383 | 0.119 |
+| ss_cold | −1.145 | −1.192 | −1.135 | −1.088 | 0.104 |
+| ss_hot | −1.659 | −1.729 | −1.651 | −1.577 | 0.152 |
+| ff_cold | −1.347 | −1.379 | −1.320 | −1.273 | 0.106 |
+| ff_hot | −1.732 | −1.999 | −1.931 | −1.887 | 0.267 |
 
 The spread at ff_hot misses its 0.2° target. The schematic gives −0.083°
 in every unit at tt, but a spread of 0.814° at ff_hot (u1 −0.896°, the
@@ -996,4 +1029,29 @@ the u1 figure.
   off dz gave 0.259°. The cause is the off units' leakage (0.814° on the
   schematic, with u1 lagging most). On the drawing u1 lags least: the
   wiring more than offsets that current, and the denser the wiring the
-  more. The other four corners stay within 0.152°.
+  more. The other four corners stay within 0.152°. With the vss guards
+  it reads 0.267°, again with u1 lagging least.
+- **z and vmid beside ripple.** z and vmid ran beside vdd, vbp, vbpc and
+  vgb (z 30.9 fF to vdd, vmid 62.5 fF), and the filter's supply ripple
+  at n = 4 read 2.98 % against 1.47 % on the schematic. Fix: vss guards
+  on both sides of z and vmid in the centre channel and in the rows'
+  channels, z's riser outermost at each edge and vmid's between two vss
+  risers (2.13 %).
+- **Area 12 087 µm² with the guards.** Row 2's channel took a ninth track,
+  which widened two gaps in each half, and each edge took a tenth riser.
+  Fix: the centre channel's lines end at the outermost risers, and the
+  right edge's risers stand 0.5 µm from the dummies' well as at the left
+  (11 957 µm²).
+- **vss declared twice.** Unit 1's switch line in channel 3 is vss, so a
+  guard there named vss failed. Fix: the guards carry their own names
+  (vss6, vss7), joined to vss by the risers.
+- **vgb's track moved away, no gain.** vgb's track at the far side of row
+  2's channel left z at 10.6 fF to vgb. Pulling the wells' lower edge up
+  to the active, a trial that breaks the well rules, took only 1.4 fF off.
+  The coupling lies in the devices' gate straps over their wells. Open.
+- **xp and xm between vss guards.** With vdd, vbpc and vbp moved among
+  the unit separators, xp's coupling to vdd fell from 29.7 to 11.8 fF, but
+  the ripple at n = 4 rose to 2.29 %. The separators then lay beside the
+  n1 lines of units 1 to 3 (18 fF each), and n1 feeds the output copy.
+  Fix: none yet. The separators keep their order, and the lead for the
+  rest is to keep every n1 line off vdd, vbp and vbpc.
