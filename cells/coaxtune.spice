@@ -27,15 +27,15 @@ xom    vdd vss vbp vbpc vbn vbnc zc xm ibp ilp outmirror
 * R1, X to n: 60 kOhm at typical, 233 squares of 1 um
 * large R1 eases the n conveyor's Zin budget
 xr1  x  n    vss  rppd      w=1u     l=233.3u  b=0
-* C1 at X: the MIM is 2.79 pF at typical, with X's devices, R1's own
-* capacitance and wiring beside it
-* C2 at z: the MIM is 3.19 pF at typical, with OTA3's input (0.34 pF,
-* extracted), the z wells, the conveyor's drains and wiring beside it
-* Retuned when the tails' current rose a quarter (design notes 6.1,
-* attempt 9): C1 down 2% and C2 up 17% for f0(1) = 1.10 MHz and
-* Q(1) = 1.2 at tt, the design point, with OTA3 extracted.
-xc1  x  vss       cap_cmim  w=43.06u l=43.06u
-xc2  z  vss       cap_cmim  w=46.05u l=46.05u
+* C1 at X: the MIM is 2.65 pF at typical, with X's devices, R1's own
+* capacitance and the drawn blocks' wiring beside it (about 3.0 pF in all)
+* C2 at z: the MIM is 2.96 pF at typical, with OTA3's input and wiring
+* (0.56 pF, extracted), the z wells and the conveyor's drains (about
+* 3.7 pF in all)
+* Retuned with the three blocks drawn (design notes 11.5): both totals
+* down 5% for f0(1) = 1.10 MHz and Q(1) = 1.2 at tt, the design point.
+xc1  x  vss       cap_cmim  w=41.97u l=41.97u
+xc2  z  vss       cap_cmim  w=44.34u l=44.34u
 
 *---- estimated loads of the top nets ------------------------------------------
 * n-well junctions of the drawn blocks, from the drawn wells' area and
