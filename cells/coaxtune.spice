@@ -28,7 +28,7 @@ xom    vdd vss vbp vbpc vbn vbnc zc xm ibp ilp outmirror
 * large R1 eases the n conveyor's Zin budget
 xr1  x  n    vss  rppd      w=1u     l=233.3u  b=0
 * C1 at X: the MIM is 2.65 pF at typical, with X's devices, R1's own
-* capacitance and the drawn blocks' wiring beside it (about 3.0 pF in all)
+* capacitance and the drawn blocks' wiring beside it (about 2.9 pF in all)
 * C2 at z: the MIM is 2.96 pF at typical, with OTA3's input and wiring
 * (0.56 pF, extracted), the z wells and the conveyor's drains (about
 * 3.7 pF in all)
