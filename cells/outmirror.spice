@@ -35,17 +35,16 @@ xp3c  xm   vbpc  a3   vdd  sg13_lv_pmos  w=3u   l=0.5u  ng=1
 xp4   a4   xm    vdd  vdd  sg13_lv_pmos  w=2u   l=0.5u  ng=4
 xp4c  ilp  vbpc  a4   vdd  sg13_lv_pmos  w=12u  l=0.5u  ng=4
 
-*---- diode quiescent, 1 uA at a3 and 4 uA at a4 -------------------------------
-* xp3 carries 3 uA - I_LP/4, so xm moves less; xp3c and ilp keep 2 uA and
+*---- diode quiescent, 2 uA at a3 and 8 uA at a4 -------------------------------
+* xp3 carries 4 uA - I_LP/4, so xm moves less; xp3c and ilp keep 2 uA and
 * 8 uA. xp3c and xp4c carry one density, so a3 = a4 over the swing.
-* two NU in series, 1 uA; xn3b in triode by design
-* A half-width NU missed NU/2 by up to 10% over the corners, the stack by
-* 1.4%. Any miss moves ilp's quiescent four times over.
-xn3   s3   vbn   s3b  vss  sg13_lv_nmos  w=1u   l=2u    ng=1
-xn3b  s3b  vbn   vss  vss  sg13_lv_nmos  w=1u   l=2u    ng=1
+* Lowpass THD under mismatch follows this quiescent: with 3 uA, samples
+* whose xm offset took xp3 lower read down to -37.9 dB (design notes 11.6).
+* one NU, 2 uA; whole units, so a3 tracks a4 by construction
+xn3   s3   vbn   vss  vss  sg13_lv_nmos  w=1u   l=2u    ng=1
 xn3c  a3   vbnc  s3   vss  sg13_lv_nmos  w=1u   l=0.5u  ng=1
-* 2 NU + NUC, 4 uA
-xn4   s4   vbn   vss  vss  sg13_lv_nmos  w=2u   l=2u    ng=2
-xn4c  a4   vbnc  s4   vss  sg13_lv_nmos  w=2u   l=0.5u  ng=2
+* 4 NU + NUC, 8 uA
+xn4   s4   vbn   vss  vss  sg13_lv_nmos  w=4u   l=2u    ng=4
+xn4c  a4   vbnc  s4   vss  sg13_lv_nmos  w=4u   l=0.5u  ng=4
 
 .ends outmirror

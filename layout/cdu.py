@@ -26,7 +26,9 @@ NMC    = (12.0, 0.5, 3)
 PO     = (3.2,  0.4, 1)
 POC    = (8.0,  0.5, 2)
 POCC   = (2.0,  0.5, 2)
-NO     = (1.5,  0.5, 1)
+# the copies stay whole: 1.5 um halves shift the threshold (narrow width),
+# raise ng and cost 3 dB of THD at ss_cold
+NO     = (3.0,  0.5, 1)
 NOCC   = (6.0,  0.5, 3)
 PS     = (8.0,  2.0, 4)
 PSC    = (8.0,  0.5, 4)
@@ -121,7 +123,8 @@ ROWS = [
      [(None, lbl([pt(), dn(PO)]) + abba("xpo", PO, [(1, "pe1", "vss"), (0, "pe0", "vss")], "pg")
        + lbl([dn(PO)]) + [("xhsn", nm(HSN, "hs", "vbn", "vss"))] + lbl([pt()]))],
      [(None, lbl([pt(), dn(NO)])
-       + abba("xno", NO, [(2, "nc2", "nr2"), (1, "nc1", "nr1"), (0, "nc0", "nr0")], "ng") + lbl([dn(NO), pt()]))]),
+       + [("xno2", nm(NO, "nc2", "ng", "nr2")), ("xno0", nm(NO, "nc0", "ng", "nr0")),
+          ("xno1", nm(NO, "nc1", "ng", "nr1"))] + lbl([dn(NO), pt()]))]),
     ("mc",
      [(None, lbl([pt()]) + [("xpmac.0", nm(PMC, "pd1", "vbn", "pea")),
                             ("xpmbc.1", nm(PMC, "pg", "vbn", "peb")),
@@ -188,7 +191,7 @@ RISERS = [
     ("pea",  "xpma.a:pea"), ("peb", "xpmb.a:peb"),
     ("nea",  "xnma.a:nea"), ("neb", "xnmb.b:neb"),
     ("pd1",  "xpa.a:pd1"), ("pg", "xpo0.b:pg"),
-    ("nd1",  "xna.a:nd1"), ("ng", "xno0.b:ng"),
+    ("nd1",  "xna.a:nd1"), ("ng", "xno0:ng"),
     ("ptl",  "xptc:ptl"), ("ntl", "xntc:ntl"),
 ]
 
@@ -279,7 +282,7 @@ for name, p, n in ROWS:
 # The copies' gates: one poly strap under each output group, reached by one
 # pin at its centre, so that the stage-one node carries no track along the row.
 MERGED = [("o", ["xpo1.a", "xpo0.a", "xpo0.b", "xpo1.b"], "xpo0.b"),
-          ("o", ["xno2.a", "xno1.a", "xno0.a", "xno0.b", "xno1.b", "xno2.b"], "xno0.b")]
+          ("o", ["xno2", "xno0", "xno1"], "xno0")]
 for name, group, keep in MERGED:
     gates = [pins_of[g][-1] for g in group]
     yr = row_y[name]

@@ -66,8 +66,8 @@ P_CASC = [
     pdum(P_ZCC),
 ]
 
-# nMOS sinks: xn4 xn3b xn1 xn3 xn4, so that the xn3 stack and xn4 share the
-# centre with xn1; each cascode above its own unit, a dummy over xn3b.
+# nMOS sinks: xn4 xn4 xn1 xn3 xn4 xn4, so that xn3 and xn4 share the centre
+# with xn1; each cascode above its own unit.
 def ndum(size):
     return ("vss", "vss", "vss", "vss", size)
 
@@ -75,18 +75,20 @@ def ndum(size):
 N_MAIN = [
     ndum(N_U),
     ("s4",  "vbn", "vss", "vss", N_U),
-    ("s3b", "vbn", "vss", "vss", N_U),
+    ("s4",  "vbn", "vss", "vss", N_U),
     ("s1",  "vbn", "vss", "vss", N_U),
-    ("s3",  "vbn", "s3b", "vss", N_U),
+    ("s3",  "vbn", "vss", "vss", N_U),
+    ("s4",  "vbn", "vss", "vss", N_U),
     ("s4",  "vbn", "vss", "vss", N_U),
     ndum(N_U),
 ]
 N_CASC = [
     ndum(N_UC),
     ("a4",  "vbnc", "s4", "vss", N_UC),
-    ndum(N_UC),
+    ("a4",  "vbnc", "s4", "vss", N_UC),
     ("xm",  "vbnc", "s1", "vss", N_UC),
     ("a3",  "vbnc", "s3", "vss", N_UC),
+    ("a4",  "vbnc", "s4", "vss", N_UC),
     ("a4",  "vbnc", "s4", "vss", N_UC),
     ndum(N_UC),
 ]
@@ -116,9 +118,8 @@ NETS = [
     ("s1",    "m3",  ("n", 4)),
     ("s3",    "m3",  ("n", 4)),
     ("s4",    "m3",  ("n", 5)),
-    ("s3b",   "m3",  ("n", 6)),
-    ("vss",   "m3",  ("n", 7)),
-    ("vbn",   "m3",  ("n", 8)),
+    ("vss",   "m3",  ("n", 6)),
+    ("vbn",   "m3",  ("n", 7)),
     ("xm",    "m4",  ("x", 1.0)),
     ("a4",    "m4",  ("x", 2.0)),
     ("a3",    "m4",  ("x", 5.0)),
