@@ -8,6 +8,17 @@ isrc  vref  iin  dc 0 ac 1
 vs1   s1    0    dc 0
 vs0   s0    0    dc 0
 
+*---- operating point -----------------------------------------------------------
+* Each ac computes its own operating point from scratch. With the three
+* blocks extracted, one state's failed at tt (gmin and source stepping, then
+* the transient op) where the same circuit converged in another deck's
+* element order; a starting guess near the solution removes the chance.
+.nodeset v(ibias)=0.55 v(iin)={vdd/2} v(xdut.xcore.vmid)={vdd/2}
++ v(xdut.xcore.x)={vdd/2} v(xdut.n)={vdd/2} v(xdut.xcore.z)={vdd/2}
++ v(xdut.xcore.vbp)={vdd-0.59} v(xdut.xcore.vbpc)={vdd-0.69}
++ v(xdut.xcore.vbn)=0.39 v(xdut.xcore.vbnc)=0.55
++ v(xdut.xcore.zc)={vdd-0.47} v(xdut.xcore.xm)={vdd-0.67}
+
 *---- per state: bandpass, then 10 mV on vdd -----------------------------------
 .control
 set wr_singlescale
