@@ -4,20 +4,23 @@ Coaxtune design review table
 1. Scope
 --------
 
-The design review of Coaxtune had four rounds. The first read the architecture
+The design review of Coaxtune had five rounds. The first read the architecture
 before any circuit existed (R1 to R9). The second read the first whole circuit
 at transistor level (R10 to R19). The third read the architecture for the drawn core,
 the model and the logic (R20 to R25). The fourth read the drawn core, the model
-and the logic as built (R31 to R34), and ran cases the project had not run on
-that circuit (R40 to R42). Each finding needs a test or run that
-shows it handled. This table names that test or run and its result.
+and the logic as built (R26 to R34), and ran cases the project had not run on
+that circuit (R40 to R42). The fifth read the plan for the drawn signal path
+and the tuning (R35 to R39). Each finding needs a test or run that
+shows it handled. This table names that test or run and its result. R35
+to R38 belong to the tuning, which is not built yet, and are not in it.
 
 Results are from the run named in each row. Unless a row says otherwise, the
 whole-filter figures come from a clean-clone ``signoff run
 signoff/coaxtune.toml`` of ``make test``, with OTA3 simulated from its Magic
 extraction and the other blocks as schematics: that of commit cf35245 for
-rows R1 to R25, and that of commit d065bec (recorded in the README) for rows
-R31 to R42.
+rows R1 to R25, that of commit d065bec for rows R31 to R34 and R40 to R42,
+and that of commit 24846d6 (recorded in the README), with OTA3, cdu and
+outmirror extracted, for rows R26 to R30 and R39.
 Severity is high where a locked row failed or would have failed, medium where
 a margin or a claim was wrong, and low for the rest.
 
@@ -161,6 +164,31 @@ fix or the reason for none, and the test or run with its result.
      - medium
      - A virtual clock of 10 ns with input delays (4.0 ns late, 0.1 ns early) and output delays (2.0 ns, 0) that stand for the demodulator logic (flow/constraint.sdc). flow/report.py fails a slack that is not finite or missing at any output.
      - ``flow`` bench (``signoff sim ... flow``; the clean-clone CI run of cf35245 gave the same slacks): setup slack 3.363 ns slow, 3.736 ns fast; hold 0.526 ns slow, 0.276 ns fast, 5% derate, each output timed; violations 0. With the clock and delays removed, OpenSTA printed INF at every output and report.py exited 1. pytest: 1e30, INF and nan slacks fail.
+   * - R26
+     - OTA3's units are loaded unequally: half units A B C D, centre, D C B A in one row, tracks first-fit; dz 131 to 75 fF from unit 1 to unit 4, unit phase −1.05° to −1.55° at 2.2 MHz.
+     - medium
+     - layout/ota3.py redrawn in two-dimensional common centroid, A B C D over D C B A, every track declared in the script's tables, each unit's joining tracks across the whole centre channel in one order, z and vmid between vss guards (design notes, section 11.2).
+     - ``signoff extract signoff/ota3.toml ota3`` on the layout of commit 3729930 (unchanged in 24846d6): cs 85.4, dz 80.1, dm 86.0 fF in every unit (within 0.1%), pm 26.5 to 27.3 fF (3.1%), target 10%. Unit phase at 2.2 MHz (bench ``alone`` of ``signoff run signoff/ota3.toml`` in the clean-clone CI run of 24846d6) spreads 0.117° at tt and 0.105 to 0.152° at ss_cold, ss_hot and ff_cold, but 0.266° at ff_hot against the 0.2° target. At ff_hot the off units' leakage enters the figure (0.814° on the schematic), so it stands in signoff/pending as ota3_unit_phase with four recorded attempts.
+   * - R27
+     - Matched groups of OTA3 sit outside the common centroid: tails' seventh slices, xn2 and xn3, the pMOS mirrors, xmz and xmm 15 µm apart in y, the phase-lead MIMs in the left half only.
+     - medium
+     - The single slices in one centred group in mirrored unit order (A B C D over D C B A), the lower half units turned over about the centre channel so that xmz's and xmm's halves share one centroid in x and y, each xcl in two mirrored halves (xcla, xclb in the cell) (design notes, section 11.2).
+     - Placement listed in the design notes, section 11.2. LVS match in ``signoff run signoff/ota3.toml`` (clean-clone CI run of 24846d6). Mismatch run of the ota3 rows (``signoff sim signoff/ota3.toml alone --samples 10`` on commit a9d56f5): gm(4)/(4·gm(1)) 0.972 to 1.058 at tt (σ 0.023) and 0.980 to 1.046 at ff_hot, unit phase σ 0.03 to 0.05° a unit. The ratio row judges the nominal figure only; the whole filter's f0 ratio under mismatch is row ratio_mc (2.023 at worst, limit 2.2).
+   * - R28
+     - OTA3 takes 27 811 µm² for 1 318 µm² of devices.
+     - medium
+     - The stage-4 floorplan: the tail's cascode beside the tail, tracks and risers at a 0.5 µm pitch, the centre channel's lines ending at the outermost risers. A goal in signoff/ota3.toml holds ota3.area_um2 at most 12 000.
+     - ``signoff run signoff/ota3.toml`` in the clean-clone CI run of 24846d6: ota3.area_um2 = 11 957 (124.1 × 96.4 µm), goal met. README and datasheet from that run.
+   * - R29
+     - layout/ota3.py assigns tracks and risers by search.
+     - low
+     - Tables of net, layer and track in each of the three scripts, on layout/kit.py, whose channel raises when a pin's net has no declared track and never chooses one.
+     - Reading of layout/ota3.py, layout/cdu.py, layout/outmirror.py and layout/kit.py.
+   * - R30
+     - z's n-well load is underestimated: cwz assumes four wells of 18 fF, the drawing has eight.
+     - medium
+     - Every well estimate recomputed from the drawn wells' area and perimeter with the kit's n-well diode at 0.6 V: cwz 193 fF (163 fF of eight wells and 30 fF of wire), cwpb 36 fF, cwnb 44 fF, cwm 216 fF; C1 and C2 retuned (design notes, section 11.5).
+     - ``ac`` at tt after the change and the retune (clean-clone CI run of 24846d6): f0_n1 1.101 MHz, Q(1) 1.20 (hand reading of the ac response on commit 37c1ee9). pytest holds the block decks' well loads equal to the top level's.
    * - R31
      - The model's switch term cancels: g_unit = g_on/(1 − loss), then gm = n·g_unit·(1 − loss), so a change in the switch never moves f0, and its test cannot fail.
      - medium
@@ -181,6 +209,11 @@ fix or the reason for none, and the test or run with its result.
      - low
      - Rephrased in commits and the architecture's terms; tests/spicetest.py and tests/test_logic.py assert that ngspice, iverilog and vvp are on PATH.
      - Reading of doc/design-notes.md and this table. pytest of tests/test_startup_slow.py and tests/test_logic.py with ngspice and iverilog off PATH: 11 failed, 2 passed, none skipped.
+   * - R39
+     - CI time does not close once the signal path is drawn and the tuning added (about 34 minutes against 30).
+     - medium
+     - Stage 3's savings (time steps, windows and spans, section 10 of the design notes) made before the drawings. The tuning is not built yet.
+     - Clean-clone CI run of 24846d6 with OTA3, cdu and outmirror drawn: ``make test`` 1259 s on 8 cores (within 30 minutes), the benches' CPU time 7 606 s against 5 520 s before the drawings (design notes, section 11.7).
    * - R40
      - A brown-out to 0.55 V for 20 µs at ss_cold lets z and n fall to near 0 V in hold; the n conveyor's input device stands 523 mV over its well at the release (row 400 mV). At tt the dip does not trip the detector.
      - high

@@ -108,7 +108,7 @@ The output mirror's pins; the bias lines are the shared nets.
 | pin | dir | meaning |
 |---|---|---|
 | zc | in | the n conveyor sinks I_Q,bp + In (about 5 µA plus the signal) from zc, which sits one pMOS Vsg below vdd |
-| xm | in | ota3's quarter-scale lowpass output; a 2 µA NU sink here gives the cascode's quiescent, and 1 µA more sunk below the cascode gives the diode 3 µA − I_LP/4, held 0.55 V or more below vdd |
+| xm | in | ota3's quarter-scale lowpass output; a 2 µA NU sink here gives the cascode's quiescent, and 2 µA more sunk below the cascode gives the diode 4 µA − I_LP/4, held 0.55 V or more below vdd |
 | ibp | out | the current sunk from zc (1:1), sourced into the next stage's nMOS input mirror |
-| ilp | out | 4 × the xm cascode's current = 8 µA − I_LP, sourced into the next stage's nMOS input mirror; its diode copy carries 4 µA more, sunk below its cascode |
+| ilp | out | 4 × the xm cascode's current = 8 µA − I_LP, sourced into the next stage's nMOS input mirror; its diode copy carries 8 µA more, sunk below its cascode |
 | vbp | in | not used: the mirrors are diode-fed, vbpc sets their cascodes |

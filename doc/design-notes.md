@@ -892,6 +892,8 @@ logs (coaxtune/cputime.py).
 
 ### 10.2 CPU time per bench
 
+Section 11.7 gives the same table for the signal path drawn.
+
 The table below is from the clean-clone run of `.ci/run` on commit d065bec
 (8 cores, printed by `make test`). Times are ngspice's CPU seconds summed
 over each bench's runs at each corner. Mismatch samples count under their
@@ -919,7 +921,27 @@ brown-out inside the start-up bench's n = 4 run. A second clean-clone run, on co
 whose changes are comments and documents, gave the same values.csv and took
 902 s.
 
-## 11. OTA3 redrawn in two-dimensional common centroid
+## 11. The signal path drawn
+
+OTA3 is redrawn and the conveyors and output mirrors are drawn, each by its
+own klayout.db script, and every bench simulates the three extractions.
+Figures in this section come from `signoff run` of each block's own
+configuration, from `signoff extract`, and from single-bench runs
+(`signoff sim signoff/coaxtune.toml BENCH --corner C`) on the commits
+named. The clean-clone CI run of the final circuit is in section 11.7.
+
+### 11.1 Layout module
+
+`layout/kit.py` holds what the three scripts share. It places a kit PCell
+with its pins (a transistor with its gate strap below or above the active,
+a tap, a MIM, an rppd), a via stack, a row of items, a channel of Metal3
+tracks in the order a script declares, a Metal4 riser, a port label and a
+well. A channel raises when a pin's net has no declared track or two nets
+of one slot overlap. It never picks a track. Each script places its own
+block and declares every net's layer and track in a table.
+
+### 11.2 OTA3 redrawn (R26 to R29)
+
 
 `layout/ota3.py` places the half units in two rows of four columns,
 A B C D over D C B A, the lower row turned over about the centre channel.
@@ -933,8 +955,8 @@ tracks and Metal4 risers lie at a 0.5 µm pitch, and a track lies 0.55 µm
 from its row. z and vmid lie between vss lines on every layer where they
 run. On Metal3 each has a vss guard on either side, and at the two edges
 the z riser stands outermost with vss beside it, then vmid between two vss
-risers. The figures below are from `signoff run signoff/ota3.toml`, which
-ends SIGNOFF PASS (DRC zero, LVS match, the fault caught), with
+risers. The figures below are from `signoff run signoff/ota3.toml` on the
+layout of commit 3729930, unchanged since, which ends SIGNOFF PASS (DRC zero, LVS match, the fault caught), with
 124.1 × 96.4 µm, 11 957 µm². The wells are as before. The eight z wells
 take 530.9 µm² with 263.7 µm of perimeter, the eight vmid wells 365.7 µm²
 with 216.5 µm, and the eighteen vdd wells 1 693.8 µm² with 668.7 µm.
@@ -967,8 +989,9 @@ lines that carry supply ripple, in fF, before and after the vss guards.
 What is left to vgb lies in the bulk-driven devices themselves. Their gate
 straps and gate contacts stand over their own z and vmid wells, and an
 extraction of the devices alone, up to Metal1, gives 15.6 fF of the
-17.5 fF. The ac bench at tt (`signoff sim signoff/coaxtune.toml ac`) gives
-the supply ripple in % below, with f0(1) at 1.042 MHz.
+17.5 fF. The ac bench at tt (`signoff sim signoff/coaxtune.toml ac`, before
+C1 and C2 were retuned) gives the supply ripple in % below, with f0(1) at
+1.042 MHz.
 
 | OTA3 | n = 1 | n = 2 | n = 3 | n = 4 |
 |---|---|---|---|---|
@@ -979,15 +1002,17 @@ the supply ripple in % below, with f0(1) at 1.042 MHz.
 The rest of the excess lies on other nets. xp meets vdd for 29.7 fF,
 xm meets vbpc for 20.9 fF, and u3's n1 and u4's t1 lie beside vbp in the
 centre channel (18 and 19 fF). The table below gives the unit phase at
-2.2 MHz (`signoff run`, bench `alone`), in degrees.
+2.2 MHz, in degrees, from bench `alone` of `signoff run signoff/ota3.toml`
+in the clean-clone CI run of 24846d6 (with the output mirrors of section
+11.4 on xm).
 
 | corner | u1 | u2 | u3 | u4 | spread |
 |---|---|---|---|---|---|
-| tt | −1.461 | −1.501 | −1.435 | −1.383 | 0.119 |
-| ss_cold | −1.145 | −1.192 | −1.135 | −1.088 | 0.104 |
-| ss_hot | −1.659 | −1.729 | −1.651 | −1.577 | 0.152 |
-| ff_cold | −1.347 | −1.379 | −1.320 | −1.273 | 0.106 |
-| ff_hot | −1.732 | −1.999 | −1.931 | −1.887 | 0.267 |
+| tt | −1.461 | −1.501 | −1.437 | −1.385 | 0.117 |
+| ss_cold | −1.146 | −1.196 | −1.138 | −1.085 | 0.111 |
+| ss_hot | −1.660 | −1.731 | −1.653 | −1.580 | 0.152 |
+| ff_cold | −1.347 | −1.379 | −1.320 | −1.274 | 0.105 |
+| ff_hot | −1.732 | −1.999 | −1.932 | −1.889 | 0.266 |
 
 The spread at ff_hot misses its 0.2° target. The schematic gives −0.083°
 in every unit at tt, but a spread of 0.814° at ff_hot (u1 −0.896°, the
@@ -1030,7 +1055,7 @@ the u1 figure.
   schematic, with u1 lagging most). On the drawing u1 lags least: the
   wiring more than offsets that current, and the denser the wiring the
   more. The other four corners stay within 0.152°. With the vss guards
-  it reads 0.267°, again with u1 lagging least.
+  it reads 0.266°, again with u1 lagging least.
 - **z and vmid beside ripple.** z and vmid ran beside vdd, vbp, vbpc and
   vgb (z 30.9 fF to vdd, vmid 62.5 fF), and the filter's supply ripple
   at n = 4 read 2.98 % against 1.47 % on the schematic. Fix: vss guards
@@ -1055,3 +1080,202 @@ the u1 figure.
   n1 lines of units 1 to 3 (18 fF each), and n1 feeds the output copy.
   Fix: none yet. The separators keep their order, and the lead for the
   rest is to keep every n1 line off vdd, vbp and vbpc.
+
+### 11.3 Conveyors drawn
+
+`layout/cdu.py` draws both conveyors in one cell, 138.7 × 94.0 µm
+(13 030 µm²). Each bulk-driven pair stands A B B A, each half in its own
+well (pb, vmid, vmid, pb and nb, vmid, vmid, nb). The mirror loads are
+split A B B A and their low cascodes interleave finger by finger. The p
+conveyor's copies stand A B B A with dummies. The n conveyor's copies stand
+whole, B A C with the copy into n at the centre, and their rppd in two
+series halves each, A B C C B A between dummy resistors. The copies' gates
+share one poly strap reached at its centre, so ng carries no track along
+the row. `signoff run signoff/cdu.toml` ends SIGNOFF PASS, and the row
+cdu_gain_1m reads 0.9996 to 1.0003 over the five corners (clean-clone CI
+run, section 11.7). The
+extraction (`signoff extract signoff/cdu.toml cdu`, commit febbb7e) puts
+497 fF of wiring in the cell. The table below gives the nets that set the
+loops, in fF.
+
+| pg | ng | pd1 | nd1 | peb | neb | p | n | x | z | zc |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 10.9 | 11.6 | 19.6 | 32.4 | 20.7 | 18.6 | 11.1 | 11.1 | 7.9 | 9.2 | 8.7 |
+
+- **NBL.c and NBL.d between the bulk wells.** The ntap PCell draws nBuLay
+  0.24 µm round its tie, and a tie at the end of one well sat 2.16 µm from
+  the next well of another net. Fix: 4.0 µm between bulk wells (was
+  2.8 µm).
+- **Risers on one x.** Four pairs of Metal4 risers met in the first table
+  (pe0 and pc0, neb and nc2, nea and nc1, ng and neb). Fix: each moved to
+  another pin of its net, declared in the riser table.
+- **ng at 17.3 fF.** The first cut ran a Metal3 track along the six copy
+  gates and put the pull-down xngd at the row's end. At ff_hot a schematic
+  probe gave the n loop 0.17° of margin per fF on ng, 0.065° per fF on n
+  and 0.013° per fF on nd1, and on the p side 0.26° per fF on pg. Fix: the
+  shared poly strap, xngd between the xnmbc halves and an empty slot beside
+  ng (13.1 fF, then 11.6 fF with the copies whole).
+- **The n loop at 51.3° at ff_hot (budget 53°).** The schematic with no
+  wiring gave 55.5°, and the drawn cell cost 4.2°. Fix: xncc from 0.15 to
+  0.17 pF (10.6 µm square), which gave 54.4° for the n loop and left the p
+  loop the lesser at 54.1° (`signoff sim ... stab --corner ff_hot`, commit
+  6e32e3a). An 11 µm square gave 56.3°, but it slows the n conveyor, whose
+  |Zin(n)| is already over its budget at the hot corners.
+- **THD at ss_cold 3 dB worse with the conveyors drawn.** With every other
+  block as in commit 65d6fa6, the bandpass read −42.8 dB at ss_cold (n = 4)
+  with cdu extracted and −46.1 dB with its schematic. Wiring loads did not
+  explain it. Copies of the schematic's run with all of cdu's extracted
+  loads to vss read −45.9 dB, and with its coupling capacitors −46.1 dB.
+  The n conveyor's copies split in two 1.5 µm halves read −43.2 dB. The
+  narrower finger shifts the threshold, ng rises, and ng's headroom at
+  1.08 V and −20 °C is what the n conveyor's THD depends on (section 6.1).
+  Fix: the copies drawn whole, 3 µm each (−45.3 dB at ss_cold, commit
+  febbb7e). The p conveyor's copies and the other split devices keep the
+  schematic's finger width, except the p mirror's single 4 µm fingers,
+  drawn as 2 µm halves on both sides alike.
+
+### 11.4 Output mirrors drawn
+
+`layout/outmirror.py` draws the output mirrors in 40.4 × 20.6 µm
+(833 µm²). The pMOS rows hold zc → ibp as A B B A and xm → ilp as
+B B A B B with xp3 at the centre, a dummy between the groups, each cascode
+above its main device. The nMOS sinks stand xn4 xn4 xn1 xn3 xn4 xn4 with
+dummies, each cascode above its unit. Each main row turns its pins up into
+one Metal3 channel shared with its cascode row. The extraction (commit
+febbb7e) puts 57.9 fF of wiring in the cell, 6.5 fF on zc, 8.4 fF on xm,
+1.9 fF on ibp and 4.5 fF on ilp. The one well is on vdd and carries no
+signal.
+
+- **Stubs from the lower row stopped short.** The first kit.Channel drew
+  each Metal2 stub down from its pin to a track below, so the stubs rising
+  from the main rows never reached their vias (LVS found vdd without four
+  pMOS sources, DRC 109 errors). Fix: a channel's stubs run either way, and
+  where a main device and its cascode have pins one above the other, the
+  lower row's net takes the lower track.
+- **Lowpass THD under mismatch with the mirrors drawn.** thd_lp_mc read
+  −38.68 dB at ff_hot, sample 10, against −41.15 dB with the schematic's
+  mirrors on the same seed (OTA3 extracted, cdu schematic). Nominal figures
+  agreed within 0.1 dB. With outmirror's own mismatch off the sample read
+  −39.63 dB extracted and −39.72 dB on the schematic, so the other blocks'
+  draws put it near the row and outmirror's draws move it about ±1.5 dB.
+  The drawn cell has 38 devices (27 slices, 11 dummies) where the
+  schematic has 15. Section 11.6 follows it up.
+
+### 11.5 Well junctions and the retune (R30)
+
+Magic's extraction on this kit carries no n-well junction, so each drawn
+bulk-driven well keeps an estimated load at the top level, now computed
+from the drawn wells. The kit's n-well diode (ddnwpsub in diodes.lib) gives
+70.13 aF/µm² of area (mj 0.3874, vj 0.3357 V), 471.3 aF/µm of perimeter
+(mjsw 0.2843, php 0.6372 V) and 5.61 fF a well for its corner term (mjsw
+0.3029, php 0.51 V). At the wells' reverse bias of 0.6 V (vmid at tt) these
+scale by 0.672, 0.828 and 0.790. The table below gives the sums.
+
+| load | wells | area (µm²) | perimeter (µm) | at 0 V (fF) | at 0.6 V (fF) | was (fF) |
+|---|---|---|---|---|---|---|
+| cwz, OTA3's z wells | 8 | 530.9 | 263.7 | 206.4 | 163.4 | 70 |
+| cwpb, the p conveyor's pb wells | 2 | 93.7 | 57.0 | 44.7 | 35.5 | 20 |
+| cwnb, the n conveyor's nb wells | 2 | 134.9 | 73.0 | 55.1 | 43.7 | 25 |
+| cwm, OTA3's vmid wells | 8 | 365.7 | 216.5 | 172.6 | 137.2 | 0 |
+| cwm, the conveyors' vmid wells | 4 | 228.7 | 130.0 | 99.8 | 79.3 | 40 |
+
+cwz takes 163 fF of wells and 30 fF of wire between the blocks (193 fF,
+was 100 fF for four wells of 18 fF and the wire), cwpb 36 fF, cwnb 44 fF
+and cwm 216 fF. The block decks cdu_zin and cdu_alone carry the same
+values, and a test holds them equal to the top level's.
+
+With the three blocks extracted and these loads, f0(1) read 1.042 MHz and
+Q(1) 1.192 at tt (commit 3729930). C1 = Q/(ω0·R1) gives 3.03 pF at X in all
+and n·gm/(R1·C1·ω0²) 3.96 pF at z. Both totals scaled by 1/1.055, with Q's
+ratio nudged 0.7%, take 139 fF off C1's MIM and 232 fF off C2's: 41.97 µm
+and 44.34 µm squares (were 43.06 and 46.05 µm). The ac bench then gives
+f0(1) 1.100 MHz and Q(1) 1.20 at tt (commit 37c1ee9).
+
+### 11.6 Margins on the extracted signal path
+
+The budgets of this stage are a phase margin of 53° in every loop at every
+corner and THD 3 dB inside the −40 dB rows. Every locked row is met with
+the three blocks extracted (section 11.7). The phase margin is met:
+53.56° at worst (ff_hot, the n conveyor at n = 4) and 53.25° in the
+project's mismatch row (commit ba151a6). Nominal THD meets it: −43.7 dB
+at worst (ss_hot) in the clean-clone run of 24846d6. Under mismatch at
+ff_hot it does not.
+
+- **Lowpass THD at ff_hot, nominal.** With the three blocks drawn the
+  lowpass read −41.4 dB at ff_hot (n = 1) and the bandpass −47.6 dB, where
+  OTA3 alone drawn had given −45.0 and −50.7 dB. Removing the z and vmid
+  couplings to vgb, vbpc, vbp and vdd with negative capacitors in a copy
+  brought them to −43.8 and −49.8 dB, which led to the vss guards of
+  section 11.2 (−43.9 and −50.2 dB).
+- **Attempt 1, the xm diode at 4 µA.** Across the ten samples at ff_hot the
+  lowpass THD follows ilp's quiescent. Samples whose xm offset took the xm
+  diode down read −37.9 to −39.8 dB with ilp at 7.2 to 7.9 µA, and those
+  with ilp above 9 µA read −47 dB or better. The a3 sink became one NU
+  (2 µA, was two NU in series) and the a4 sink four NU (8 µA), so xp3
+  carries 4 µA − I_LP/4 and ilp stays 8 µA − I_LP. Nominal lowpass THD at
+  ff_hot went from −43.9 to −45.7 dB, and thd_lp_mc from −37.91 dB (seven
+  of forty values over −40 dB) to −39.86 dB (one), with the other blocks'
+  draws unchanged (`signoff sim ... thd --corner ff_hot` on commit 65d6fa6,
+  without and with the change). The supply current at tt rose by 5 µA to
+  231.4 µA.
+- **Attempt 2, the n conveyor's copies whole.** Made for THD at ss_cold
+  (section 11.3), it removed three devices from cdu and so moved every
+  later draw. thd_lp_mc then read −38.66 dB (sample 5, n = 1, three values
+  over) and thd_mc −40.71 dB (sample 3, n = 1).
+- **Attempt 3, where the offsets come from.** Switching mismatch off block
+  by block from the netlist's end in copies of two samples' runs on commit
+  65d6fa6 showed the lowpass
+  sample to come mostly from OTA3 (−39.0 dB with outmirror's mismatch off,
+  −43.9 dB with OTA3's off too) and the bandpass sample mostly from cdu
+  (−44.7 dB with OTA3's and outmirror's off, −50.0 dB with all three). A
+  30-seed operating-point run of one OTA3 unit's schematic at ff_hot, a
+  hand deck outside the repository, gives its DC
+  output offsets as 0.73 µA rms at xp and 0.20 µA rms at xm. Taken group by
+  group, the xp offset comes from the pMOS mirror (0.36 µA rms, 0.5 ×
+  0.3 µm slices), xn2 (0.34 µA rms, one 0.5 × 1 µm slice whose error the
+  4:1 mirror multiplies), the nMOS diodes (0.23), xn1 (0.20) and the pair
+  (0.13), and the xm offset from its single-slice copies xp2 and xn3
+  (0.16 µA rms). A DC current at X must be carried by xp, so it parks z
+  off vmid, most at n = 1 (section 9.1). The pMOS mirror at four times the
+  area alone cut the xp offset only to 0.55 µA rms. A real cut needs the
+  dm to pm path's copies enlarged together with xdm, which slows dz and dm
+  and costs unit phase, or pm at full scale, which costs 22 µA at n = 4
+  against the supply row. Neither was drawn in this stage. thd_lp_mc and
+  the THD budget under mismatch stand in signoff/pending with their
+  figures.
+- **The model bench's operating point at tt.** One state's operating point
+  in the model bench's copy of the ac deck failed (gmin and source
+  stepping, then the transient op) where the ac bench's own converged.
+  Fix: a .nodeset near the solution in benches/ac.sp. The ac results are
+  unchanged to 6·10⁻⁹, and the model bench meets its row at tt, ss_cold
+  and ff_hot (commit ba151a6).
+
+### 11.7 CI time with the three drawings (R39)
+
+The clean-clone run of `.ci/run` on commit 24846d6 (8 cores, empty HOME)
+ran `make test` in 1 259 s, within the stage's 30 minutes. It gave SIGNOFF
+OPEN for coaxtune (only coaxtune:spec:thd_lp_mc failed, and it stands in
+signoff/pending) and SIGNOFF PASS for cdu, ota3 and outmirror. The spec
+check of signoff/coaxtune.toml took 1 030 s of it. The three drawings add
+devices and wiring to every transient, so the benches' CPU time rose from
+5 520 s to 7 606 s. The table below gives each bench's CPU time in seconds
+(ngspice's rusage, from the run's logs, `python3 -m coaxtune.cputime`).
+
+| bench | runs | tt | ss_cold | ss_hot | ff_cold | ff_hot | all runs | share |
+|---|---|---|---|---|---|---|---|---|
+| thd | 15 | 130 | 136 | 125 | 131 | 1507 (11 runs) | 2028 | 27% |
+| startup | 5 | 308 | 305 | 314 | 318 | 297 | 1542 | 20% |
+| ac | 35 | 1027 (31 runs) | 44 | 37 | 39 | 33 | 1180 | 16% |
+| startup_slow | 5 | 229 | 226 | 225 | 222 | 220 | 1122 | 15% |
+| steps | 5 | 147 | 143 | 139 | 142 | 141 | 712 | 9% |
+| stab | 10 | 49 | 65 | 43 | 50 | 239 (6 runs) | 447 | 6% |
+| model | 5 | 86 | 105 | 79 | 84 | 65 | 419 | 6% |
+| noise | 5 | 28 | 38 | 29 | 31 | 26 | 152 | 2% |
+| supply | 1 | 6 | | | | | 6 | 0% |
+| all | 86 | | | | | | 7606 | 100% |
+
+The drawn blocks' own configurations add little: their rows take 9 s (cdu)
+and 31 s (ota3) of CPU over the five corners. An earlier clean-clone run of
+commit a6a067a, with the same circuit and the lowpass row's pending key not
+yet in the check's form, gave the same values.csv and ended SIGNOFF FAIL
+for coaxtune on that key.
