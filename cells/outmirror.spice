@@ -27,7 +27,7 @@ xn1c  xm   vbnc  s1   vss  sg13_lv_nmos  w=1u   l=0.5u  ng=1
 * 0.5u x 0.5u: their Vsg holds xm 0.55 V or more below vdd, which leaves
 * OTA3's xp2c 170 mV or more above vdsat (2 mV with 2u slices, ff_hot).
 * With 2u slices ilp's HD2 was -37 dB at ff_hot (design notes).
-* xp3 and xp4 are up to 42 mV into triode (ff_hot, make headroom), both at
+* xp3 and xp4 are up to 73 mV into triode (ff_hot, make headroom), both at
 * one vds while a3 = a4. A mismatch between a3 and a4 then adds HD2. A 12u
 * cascode over xp3, which saturated both, put HD2 on vbpc through its gate.
 xp3   a3   xm    vdd  vdd  sg13_lv_pmos  w=0.5u l=0.5u  ng=1

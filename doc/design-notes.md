@@ -1217,7 +1217,10 @@ ff_hot it does not.
   of forty values over −40 dB) to −39.86 dB (one), with the other blocks'
   draws unchanged (`signoff sim ... thd --corner ff_hot` on commit 65d6fa6,
   without and with the change). The supply current at tt rose by 5 µA to
-  231.4 µA.
+  231.4 µA. The larger Vsg holds xm lower. `make headroom` (commit
+  46cb54e) puts xp3 and xp4 up to 73 mV into triode at ff_hot (42 mV
+  before), OTA3's xp2c 232 mV or more above vdsat, and OTA3's xn3c 10 mV
+  above vdsat at ss_hot, its least.
 - **Attempt 2, the n conveyor's copies whole.** Made for THD at ss_cold
   (section 11.3), it removed three devices from cdu and so moved every
   later draw. thd_lp_mc then read −38.66 dB (sample 5, n = 1, three values
