@@ -1091,7 +1091,10 @@ conveyor's copies stand A B B A with dummies. The n conveyor's copies stand
 whole, B A C with the copy into n at the centre, and their rppd in two
 series halves each, A B C C B A between dummy resistors. The copies' gates
 share one poly strap reached at its centre, so ng carries no track along
-the row. `signoff run signoff/cdu.toml` ends SIGNOFF PASS, and the row
+the row. cdu and outmirror hold no subcircuits of their own, so their inner
+nets keep the schematic's names in the flat extraction, and the wells
+bench's probes (xcdu.ptl, xcdu.ng and the like) read the extracted nets.
+`signoff run signoff/cdu.toml` ends SIGNOFF PASS, and the row
 cdu_gain_1m reads 0.9996 to 1.0003 over the five corners (clean-clone CI
 run, section 11.7). The
 extraction (`signoff extract signoff/cdu.toml cdu`, commit febbb7e) puts
