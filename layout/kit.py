@@ -82,25 +82,29 @@ class Mos:
         self.width = self.act.width() + GATE_DX + 0.15
         self.height = self.act.height()
 
+    # MosTop turns the pins and the gate strap to the active's top edge
+    UP = False
+
     def place(self, x, y):
-        """Active's lower left at (x + GATE_DX + 0.15, y); returns pins."""
+        """Active's lower (upper, if UP) left at (x + GATE_DX + 0.15, y)."""
         blk = self.blk
+        k = -1 if self.UP else 1
         ox = x + GATE_DX + 0.15
-        blk.insert(self.cell, ox, y)
+        blk.insert(self.cell, ox, y - self.height if self.UP else y)
         d, g, s, b = self.nets
         pins = []
         strips = [p.bbox() for p in blk.shapes_of(self.cell, "m1")
                   if p.bbox().bottom <= 0.001 and p.bbox().height() > 0.3]
         for i, st in enumerate(sorted(strips, key=lambda q: q.left)):
             xc = ox + st.center().x
-            blk.box("m1", xc - 0.145, y + 0.095, xc + 0.145, y + 0.405)
-            pins.append(Pin(xc, y + 0.25, s if i % 2 == 0 else d))
+            blk.box("m1", xc - 0.145, y + k * 0.095, xc + 0.145, y + k * 0.405)
+            pins.append(Pin(xc, y + k * 0.25, s if i % 2 == 0 else d))
         polys = [p.bbox() for p in blk.shapes_of(self.cell, "poly")]
         xg = ox - GATE_DX
-        blk.box("poly", xg - 0.15, y - 0.50, ox + max(p.right for p in polys), y - 0.12)
-        blk.box("cont", xg - 0.08, y - 0.39, xg + 0.08, y - 0.23)
-        blk.box("m1", xg - 0.15, y - 0.46, xg + 0.15, y - 0.16)
-        pins.append(Pin(xg, y - 0.31, g))
+        blk.box("poly", xg - 0.15, y - k * 0.50, ox + max(p.right for p in polys), y - k * 0.12)
+        blk.box("cont", xg - 0.08, y - k * 0.39, xg + 0.08, y - k * 0.23)
+        blk.box("m1", xg - 0.15, y - k * 0.46, xg + 0.15, y - k * 0.16)
+        pins.append(Pin(xg, y - k * 0.31, g))
         return pins
 
 
@@ -112,11 +116,14 @@ class Tap:
         self.act = blk.shapes_of(self.cell, "activ")[0].bbox()
         self.width, self.height = self.act.width() + 0.4, self.act.height()
 
+    # TapTop puts the tap's top edge at y
+    UP = False
+
     def place(self, x, y):
         ox = x + 0.4
-        self.blk.insert(self.cell, ox, y)
+        self.blk.insert(self.cell, ox, y - self.height if self.UP else y)
         c = self.act.center()
-        return [Pin(ox + c.x, y + 0.25, self.nets[0])]
+        return [Pin(ox + c.x, y - 0.25 if self.UP else y + 0.25, self.nets[0])]
 
 
 class Cap:
@@ -260,32 +267,9 @@ def well(blk, x0, y0, x1, y1):
 # channel: the main devices below it and their cascodes above.
 class MosTop(Mos):
     """The kit's nmos or pmos; pins d g s b, gate strap above the active."""
-    def place(self, x, y):
-        """Active's upper left at (x + GATE_DX + 0.15, y); returns pins."""
-        blk = self.blk
-        ox = x + GATE_DX + 0.15
-        blk.insert(self.cell, ox, y - self.height)
-        d, g, s, b = self.nets
-        pins = []
-        strips = [p.bbox() for p in blk.shapes_of(self.cell, "m1")
-                  if p.bbox().bottom <= 0.001 and p.bbox().height() > 0.3]
-        for i, st in enumerate(sorted(strips, key=lambda q: q.left)):
-            xc = ox + st.center().x
-            blk.box("m1", xc - 0.145, y - 0.405, xc + 0.145, y - 0.095)
-            pins.append(Pin(xc, y - 0.25, s if i % 2 == 0 else d))
-        polys = [p.bbox() for p in blk.shapes_of(self.cell, "poly")]
-        xg = ox - GATE_DX
-        blk.box("poly", xg - 0.15, y + 0.12, ox + max(p.right for p in polys), y + 0.50)
-        blk.box("cont", xg - 0.08, y + 0.23, xg + 0.08, y + 0.39)
-        blk.box("m1", xg - 0.15, y + 0.16, xg + 0.15, y + 0.46)
-        pins.append(Pin(xg, y + 0.31, g))
-        return pins
+    UP = True
 
 
 class TapTop(Tap):
     """ntap1 or ptap1 on net, top edge at y."""
-    def place(self, x, y):
-        ox = x + 0.4
-        self.blk.insert(self.cell, ox, y - self.height)
-        c = self.act.center()
-        return [Pin(ox + c.x, y - 0.25, self.nets[0])]
+    UP = True
