@@ -315,11 +315,11 @@ takes.
 | ff_hot | 797 Ω | 17.41 µA | 13.9 mV | 0.0263% |
 
 Equation (5) alone, with the measured gm and the bare R1, C1 and C2, reads
-10.0 to 10.8% high. The largest term it leaves out is OTA3's input
-capacitance at z (336 fF extracted at tt), worth about 4.7% of f0. The
-model's supply ripple reads 0.35 to 0.68 points under the ac bench's,
-because the conveyors' and the output mirror's own supply paths have no
-block run.
+16.9 to 18.7% high in the same run. The largest term it leaves out is
+OTA3's input capacitance at z with its drawn wiring (500 fF at tt, n = 1,
+from OTA3's extracted block run), worth about 6.7% of f0. The model's
+supply ripple reads 0.59 to 0.93 points under the ac bench's, because the
+conveyors' and the output mirror's own supply paths have no block run.
 
 The model's responses lie over the transistors' at tt in the next plot, from
 `make mc`.
@@ -365,7 +365,8 @@ so that every path is timed, and a slack that is not finite fails.
 cells/band_select.spice is written from the routed netlist by
 flow/netlist.py, and signoff's rebuilt check holds it equal to the flow's.
 The table below gives the figures of the flow run in the clean-clone CI run
-of commit d065bec. The skew figures are OpenSTA's from the same run.
+of commit d065bec. The run of 24846d6 gave the same slacks, failures and
+violations. The skew figures are OpenSTA's from the run of d065bec.
 
 | figure | slow, 1.08 V 125 °C | fast, 1.32 V −40 °C | limit |
 |---|---|---|---|
