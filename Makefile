@@ -72,6 +72,9 @@ crossings: setup
 	signoff sim crossings/crossings.toml bias_op cdu_zin ota3_gm ac thd stab \
 	  --corner $(CROSSINGS) --samples 0 -j $(shell nproc) --out build/crossings
 	$(PYTHON) -m crossings.collect build/crossings/spec | tee build/crossings/table.md
+	signoff sim crossings/crossings.toml startup --corner x_ss_cold_hi_wcs --samples 0 \
+	  -j $(shell nproc) --out build/crossings/cycle
+	cat build/crossings/cycle/spec/table.md
 
 #---- model f0 Monte Carlo, outside CI -----------------------------------------
 # the model bench at tt (OTA3 extracted), 20 fixed-seed mismatch samples of the

@@ -16,20 +16,25 @@
 
 *---- supply, reference and bias -----------------------------------------------
 * startup ramp from vstart over tramp; by default vdd from the start
-* brown-out: down to vdip in 1 us from tdip, 20 us there, back in 1 us;
-* by default after any run
+* brown-out: down to vdip in 1 us from tdip, 20 us there, back in 1 us
+* power cycle: down to 0 V in 1 us from tcyc, 20 us off, back in 1 us
+* both by default after any run; the power cycle comes after the brown-out,
+* since ngspice only warns of PWL times out of order
 * ibias and vref follow the supply
-.param vstart={vdd} tramp=1n vdip=0.55 tdip=1
+.param vstart={vdd} tramp=1n vdip=0.55 tdip=1 tcyc=2
 * ripple through vsup's ac
 vsup  vdd    0      dc {vdd} ac 0 pwl(0 {vstart} {tramp} {vdd} {tdip} {vdd}
-+                   {tdip+1u} {vdip} {tdip+21u} {vdip} {tdip+22u} {vdd})
++                   {tdip+1u} {vdip} {tdip+21u} {vdip} {tdip+22u} {vdd}
++                   {tcyc} {vdd} {tcyc+1u} 0 {tcyc+21u} 0 {tcyc+22u} {vdd})
 vgnd  vss    0      dc 0
 * ripple-free return of the Norton source, vdd/2
 vref  vref   0      dc {vdd/2} pwl(0 {vstart/2} {tramp} {vdd/2} {tdip} {vdd/2}
-+                   {tdip+1u} {vdip/2} {tdip+21u} {vdip/2} {tdip+22u} {vdd/2})
++                   {tdip+1u} {vdip/2} {tdip+21u} {vdip/2} {tdip+22u} {vdd/2}
++                   {tcyc} {vdd/2} {tcyc+1u} 0 {tcyc+21u} 0 {tcyc+22u} {vdd/2})
 * ibias from vdd, so that the supply current counts it
 ibs   vdd    ibias  dc 10u pwl(0 {10u*vstart/vdd} {tramp} 10u {tdip} 10u
-+                   {tdip+1u} {10u*vdip/vdd} {tdip+21u} {10u*vdip/vdd} {tdip+22u} 10u)
++                   {tdip+1u} {10u*vdip/vdd} {tdip+21u} {10u*vdip/vdd} {tdip+22u} 10u
++                   {tcyc} 10u {tcyc+1u} 0 {tcyc+21u} 0 {tcyc+22u} 10u)
 * the reference source's own output: 10 MOhm and 1 pF (its cascode and the pin)
 rbs   vdd    ibias  10meg
 cbs   ibias  vss    1p

@@ -1,5 +1,5 @@
 *-------------------------------------------------------------------------------
-* startup.sp  10 us supply ramp, then a brown-out: settling, wells
+* startup.sp  10 us ramp, brown-out, power cycle: settling, wells
 *-------------------------------------------------------------------------------
 .include fixture.spice
 * ibias and vref follow the ramp
@@ -10,10 +10,11 @@ isrc  vref  iin  dc 0
 vs1   s1    0    dc {vdd} pwl(0 0 {tramp} {vdd})
 vs0   s0    0    dc {vdd} pwl(0 0 {tramp} {vdd})
 
-*---- n = 1, then n = 4 with a brown-out ----------------------------------------
+*---- n = 1, then n = 4 with a brown-out and a power cycle ---------------------
 * Each settling window is longer than the 100 us rows, so a slow settling
 * can fail them: 10 to 130 us after the ramp, 142 to 262 us after the
-* brown-out (down from 120 us, back at 142 us).
+* brown-out (down from 120 us, back at 142 us), 284 to 404 us after the
+* power cycle (down from 262 us, off from 263 us, back at 284 us).
 * 10 ns steps: at 20 ns ngspice stopped in the hold's release at tt once
 * outmirror gained its diode sinks (design notes, CI time).
 .control
@@ -36,11 +37,12 @@ let wells_from = 0
 let wells_to = 130u
 set wells_name = well_fwd_mv
 .include wells_fwd.ctl
-* n = 4, brown-out from 120 us
+* n = 4, brown-out from 120 us, power cycle from 262 us
 rusage time
 alterparam tdip = 120u
+alterparam tcyc = 262u
 reset
-tran 10n 262u 0 10n uic
+tran 10n 404u 0 10n uic
 let vm = v(xdut.xcore.vmid)
 let ib = i(vmbp)
 let il = i(vmlp)
@@ -62,6 +64,15 @@ set settle_name = dip_settle_us
 let wells_from = 120u
 let wells_to = 262u
 set wells_name = dip_well_fwd_mv
+.include wells_fwd.ctl
+* the power cycle and after
+let settle_from = 284u
+let settle_to = 404u
+set settle_name = cyc_settle_us
+.include settle.ctl
+let wells_from = 262u
+let wells_to = 404u
+set wells_name = cyc_well_fwd_mv
 .include wells_fwd.ctl
 rusage time
 .endc
