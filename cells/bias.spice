@@ -99,7 +99,9 @@ xmprc  srep   vbpcr  ps1  vdd  sg13_lv_pmos  w=2u  l=0.5u  ng=1
 xrep   drep   vgb    srep vmid sg13_lv_pmos  w=8u  l=0.5u  ng=2
 xmnd   drep   drep   vss  vss  sg13_lv_nmos  w=1u  l=1u    ng=1
 * hold: srep sinks the replica's 2.5 uA, its well stays reversed while vmid lags
-xpds   srep   hold   vss  vss  sg13_lv_nmos  w=0.5u l=0.13u ng=1
+* w=2u: sinks it from a gate near 0.45 V, where the replica's pMOS starts
+* on a fast supply return (ss_cold)
+xpds   srep   hold   vss  vss  sg13_lv_nmos  w=2u  l=0.13u ng=1
 
 *---- gate-drive amplifier -----------------------------------------------------
 * nMOS pair, inputs near 0.58 vdd; tail on vbn, off in hold
@@ -125,8 +127,9 @@ xpdg   vgb    hold   vss  vss  sg13_lv_nmos  w=1u  l=0.13u ng=1
 * its resistor needs more supply than any bias branch; ok goes high once
 * it carries 0.80-0.86 of its current (in hold), low again below 0.46-0.49
 * (after release). Row release_slow holds its margin over the bias's alive
-* level. A dip to 0.55 V trips it at ss only: ibias falls with the supply,
-* and at tt and ff the canary still carries 0.52 to 0.76 of its share.
+* level. A dip to 0.55 V trips it at ss only when ibias falls in proportion
+* to the supply: at tt and ff the canary still carries 0.52 to 0.76 of its
+* share.
 * canary: 2 uA
 xkn    k1     vbn_r  vss  vss  sg13_lv_nmos  w=1u  l=2u    ng=1
 xknc   kc     vbnc   k1   vss  sg13_lv_nmos  w=1u  l=0.5u  ng=1
@@ -223,5 +226,23 @@ xcnn   n      hold   vh   vss  sg13_lv_nmos  w=2u  l=0.3u  ng=1
 xcnp   n      holdb  vh   vdd  sg13_lv_pmos  w=4u  l=0.3u  ng=1
 xczn   z      hold   vh   vss  sg13_lv_nmos  w=2u  l=0.3u  ng=1
 xczp   z      holdb  vh   vdd  sg13_lv_pmos  w=4u  l=0.3u  ng=1
+
+*---- power-off reset ---------------------------------------------------------
+* A fast fall couples hold below vss and leaves vgb and vbn charged, and on
+* the return the replica would then run before the hold. vmid outlives the
+* supply by microseconds: once vdd is a threshold under it, poff rises and
+* clears these nodes to vss, as a first power-up finds them.
+* own n-well at vmid
+xpo    poff   vdd    vmid vmid sg13_lv_pmos  w=1u  l=0.13u ng=1
+* poff at vss while vdd is up, in a 0.55 V dip too
+xpol   poff   vdd    vss  vss  sg13_lv_nmos  w=0.5u l=1u   ng=1
+* gates at vmid, 0.54 V at ss_cold
+xpog   vgb    poff   vss  vss  sg13_lv_nmos  w=2u  l=0.13u ng=1
+xpon   vbn    poff   vss  vss  sg13_lv_nmos  w=2u  l=0.13u ng=1
+xpoh   hold   poff   vss  vss  sg13_lv_nmos  w=1u  l=0.13u ng=1
+xpob   holdb  poff   vss  vss  sg13_lv_nmos  w=1u  l=0.13u ng=1
+xpok   ok     poff   vss  vss  sg13_lv_nmos  w=1u  l=0.13u ng=1
+* l=0.3u for leakage against the delay's sink
+xpot   tc     poff   vss  vss  sg13_lv_nmos  w=1u  l=0.3u  ng=1
 
 .ends bias

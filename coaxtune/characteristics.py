@@ -46,6 +46,8 @@ LABELS = {
     "hold_chatter_slow":  "hold dips, 200 µs ramp",
     "wells_brownout":     "well forward bias, brown-out",
     "brownout":           "settling after a brown-out",
+    "wells_cycle":        "well forward bias, power cycle",
+    "cycle":              "settling after a power cycle",
     "thd_lp":             "lowpass THD at f0, 2 µA peak",
     "thd_lp_mc":          "lowpass THD, 10 mismatch samples",
     "pm_mc":              "phase margin, 5 mismatch samples",
