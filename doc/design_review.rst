@@ -10,7 +10,8 @@ at transistor level (R10 to R19). The third read the architecture for the drawn 
 the model and the logic (R20 to R25). The fourth read the drawn core, the model
 and the logic as built (R26 to R34), and ran cases the project had not run on
 that circuit (R40 to R42). The fifth read the plan for the drawn signal path
-and the tuning (R35 to R39). Each finding needs a test or run that
+and the tuning (R35 to R39). R43 and R44 were found later, on the drawn
+circuit. Each finding needs a test or run that
 shows it handled. This table names that test or run and its result. R35
 to R38 belong to the tuning, which is not built yet, and are not in it.
 
@@ -229,3 +230,8 @@ fix or the reason for none, and the test or run with its result.
      - low
      - None needed in the circuit. The datasheet's section 4.2 states the input range, from ``make overdrive`` (thd deck at 4 and 10 µA, a burst at 2, 4 and 10 µA, at ff_hot and ss_hot).
      - ``make overdrive`` on commit d065bec, OTA3 extracted: wells 386 mV at 10 µA, ff_hot (row 400 mV); THD −35.3 dB at 4 µA and −11.5 dB at 10 µA (ff_hot, n = 4 and 1); recovery 2.12 µs at worst (ss_hot, 10 µA, n = 4).
+   * - R44
+     - README and datasheet claimed bandpass THD under mismatch beyond the ff_hot samples and omitted the lowpass output's clipping at n = 4.
+     - medium
+     - Narrowed in README section 1 and datasheet sections 2, 4.1, 8.4.
+     - Reading both documents.

@@ -99,7 +99,8 @@ Four items stand in `signoff/pending`, each with its figure and attempts.
 The lowpass THD row under mismatch is missed (−38.7 dB against −40 dB in
 one of ten samples at ff_hot). The stage's budget of 3 dB inside the THD
 rows holds nominally (−43.7 dB at worst) but not under mismatch, where the
-bandpass row is met by 0.7 dB. The design notes' section 11.6 traces both
+bandpass row is met by 0.7 dB in the ten fixed-seed samples at ff_hot. The
+design notes' section 11.6 traces both
 to DC offsets that OTA3's single-slice copies and quarter-scale pMOS
 mirror put on xp and xm. OTA3's unit phase at 2.2 MHz spreads 0.266° at
 ff_hot against a 0.2° target, and the 1% supply-ripple stretch is missed

@@ -45,7 +45,7 @@ below.
 | iin | input | the mixer's signal current, into the p conveyor |
 | nsel1, nsel0 | input | static CMOS select, n = 1 + 2·nsel1 + nsel0 |
 | ibp | output | bandpass current, 5 µA quiescent plus i_BP, sourced into the next stage's nMOS input mirror |
-| ilp | output | lowpass current, 8 µA quiescent less i_LP, sourced into the next stage's nMOS input mirror |
+| ilp | output | lowpass current, 8 µA quiescent less i_LP, sourced into the next stage's nMOS input mirror. It can clip at n = 4 under mismatch (section 8.4) |
 
 The select pins set the state as the next table shows.
 
@@ -147,9 +147,10 @@ run, once it has settled. The supply falls from the corner's level to
 0.55 V in 1 µs, stays there 20 µs and returns in 1 µs, and ibias and the
 source's vdd/2 node follow it. At ss the power-on hold asserts in the dip
 and keeps X, n and z at mid-rail until it releases after the return. At tt
-and ff a dip to 0.55 V does not trip the level detector, and the filter
-comes back by its own loops. The wells stay inside 400 mV in both cases,
-and the largest figure is at ff_cold.
+and ff, with ibias falling in proportion to the supply, a dip to 0.55 V
+does not trip the level detector, and the filter comes back by its own
+loops. The wells stay inside 400 mV in both cases, and the largest figure
+is at ff_cold.
 
 ### 4.2 Input range
 
@@ -414,11 +415,14 @@ at, with its figure. The first four stand in signoff/pending.
    trace it to DC offsets at xm and xp from OTA3's single-slice copies
    (xn2, xp2, xn3) and its 0.5 × 0.3 µm pMOS mirror slices, 0.73 µA rms at
    one unit's xp at ff_hot. Cutting them costs unit phase or supply
-   current, and is left for the next stage.
+   current, and is left for the next stage. At n = 4 the lowpass peak at
+   f0 comes near the ilp quiescent, so a mismatch sample with a low
+   quiescent clips the lowpass output (fails at tt and ss_cold).
 2. The stage's budget of 3 dB inside the THD rows holds for nominal THD
    (−43.7 dB at worst, ss_hot) but not under mismatch, where the bandpass
    row reads −40.7 dB (sample 3). The cause is the one of item 1, with the
-   conveyors' copies adding at X.
+   conveyors' copies adding at X. At tt, n = 4, a mismatch sample whose
+   lowpass output clips fails −40 dB at the bandpass output too.
 3. OTA3's unit phase at 2.2 MHz spreads 0.266° at ff_hot against the
    redraw's 0.2° target (0.105° to 0.152° at the other corners). At ff_hot
    the off units' leakage enters the figure, 0.814° on the schematic.
@@ -427,8 +431,9 @@ at, with its figure. The first four stand in signoff/pending.
    design notes (section 6.7). Drawing OTA3 took it from 1.47 to 2.13% at
    tt (n = 4) through z's and vmid's coupling to ripple lines, half of
    which the vss guards won back (section 11.2).
-5. A brown-out to 0.55 V does not trip the power-on hold at tt and ff. The
-   wells stay inside their row, 337 mV at worst (ff_cold).
+5. A brown-out to 0.55 V does not trip the power-on hold at tt and ff
+   when ibias falls in proportion to the supply (section 4.1). The wells
+   stay inside their row, 337 mV at worst (ff_cold).
 6. The n conveyor's input impedance was over its 3 kΩ budget at 9 MHz at
    the hot corners and at ss_cold on the schematic (`make crossings`, up
    to 3.6 kΩ on commit cf35245). It was not measured again with the
