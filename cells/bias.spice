@@ -242,7 +242,8 @@ xpon   vbn    poff   vss  vss  sg13_lv_nmos  w=2u  l=0.13u ng=1
 xpoh   hold   poff   vss  vss  sg13_lv_nmos  w=1u  l=0.13u ng=1
 xpob   holdb  poff   vss  vss  sg13_lv_nmos  w=1u  l=0.13u ng=1
 xpok   ok     poff   vss  vss  sg13_lv_nmos  w=1u  l=0.13u ng=1
-* l=0.3u for leakage against the delay's sink
-xpot   tc     poff   vss  vss  sg13_lv_nmos  w=1u  l=0.3u  ng=1
+* minimum length: this kit's nMOS leaks least there (1.1 nA at ff_hot
+* against the delay's sink of about 70 nA, 6.4 nA at l=0.3u)
+xpot   tc     poff   vss  vss  sg13_lv_nmos  w=1u  l=0.13u ng=1
 
 .ends bias
