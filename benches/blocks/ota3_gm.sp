@@ -70,6 +70,13 @@ xlb bl bl 0 0 sg13_lv_nmos w=2u l=1u ng=1
 vlpm ilp ll 0
 xll ll ll 0 0 sg13_lv_nmos w=2u l=1u ng=1
 
+* Each op starts from scratch, and gmin and source stepping can fail into
+* the transient op, which leaves the hold latched (n = 4 at tt): a starting
+* guess near the solution removes the chance.
+.nodeset v(ibias)=0.55 v(vmid)={vdd/2} v(xq)={vdd/2}
++ v(vbp)={vdd-0.59} v(vbpc)={vdd-0.69} v(vbn)=0.39 v(vbnc)=0.55
++ v(zc)={vdd-0.47} v(xm)={vdd-0.67}
+
 .control
 op
 set vddv = $&v(vdd)
