@@ -18,8 +18,8 @@
 * startup ramp from vstart over tramp; by default vdd from the start
 * brown-out: down to vdip in 1 us from tdip, 20 us there, back in 1 us
 * power cycle: down to 0 V in 1 us from tcyc, 20 us off, back in 1 us
-* both by default after any run; the power cycle comes after the brown-out,
-* since ngspice only warns of PWL times out of order
+* both after any run by default; tcyc must follow the brown-out, since
+* ngspice only warns of PWL times out of order
 * ibias and vref follow the supply
 .param vstart={vdd} tramp=1n vdip=0.55 tdip=1 tcyc=2
 * ripple through vsup's ac
