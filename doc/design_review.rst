@@ -230,6 +230,11 @@ fix or the reason for none, and the test or run with its result.
      - low
      - None needed in the circuit. The datasheet's section 4.2 states the input range, from ``make overdrive`` (thd deck at 4 and 10 µA, a burst at 2, 4 and 10 µA, at ff_hot and ss_hot).
      - ``make overdrive`` on commit d065bec, OTA3 extracted: wells 386 mV at 10 µA, ff_hot (row 400 mV); THD −35.3 dB at 4 µA and −11.5 dB at 10 µA (ff_hot, n = 4 and 1); recovery 2.12 µs at worst (ss_hot, 10 µA, n = 4).
+   * - R43
+     - A 1 µs power cycle left the replica's source 512 mV over its well.
+     - high
+     - Power-off reset from vmid's charge clears hold, vgb and vbn; wider xpds (design notes 12).
+     - wells_cycle: 270.2 mV at worst, CI run of 6cf3c3e.
    * - R44
      - README and datasheet claimed bandpass THD under mismatch beyond the ff_hot samples and omitted the lowpass output's clipping at n = 4.
      - medium

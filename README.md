@@ -38,15 +38,15 @@ its limit and its figures.
 |---|---|---|---|---|
 | f0 at n = 1 | 0.8 to 1.5 MHz | 1.101 MHz | 0.889 (ss_hot) to 1.353 MHz (ff_cold) | ac |
 | f0(4)/f0(1) | 1.7 to 2.2 | 1.993 | 2.004 (ff_hot) | ac |
-| f0(4)/f0(1), 30 fixed-seed mismatch samples at tt | 1.7 to 2.2 | 1.929 to 2.023 | | ac |
+| f0(4)/f0(1), 30 fixed-seed mismatch samples at tt | 1.7 to 2.2 | 1.948 to 2.037 | | ac |
 | f0(n)/(√n f0(1)), n = 2, 3, 4 | 0.85 to 1.10 | within 0.996 to 1.003 at every corner | | ac |
 | gain at each state's f0, stepping n 1 → 4 | ±1 dB at tt, ±3 dB | −0.17 to −0.10 dB | −0.49 dB (ss_hot) | steps |
 | selectivity, f0 over 3·f0 | ≥ 8 dB | 10.5 dB (n = 1) to 15.9 dB | 9.96 dB (ff_hot, n = 1) | steps |
-| supply ripple out, 10 mV at f0 | ≤ 5% (stretch 1%) | 1.15 to 2.16% | 2.33% (ff_cold, n = 4) | ac |
+| supply ripple out, 10 mV at f0 | ≤ 5% (stretch 1%) | 1.15 to 2.15% | 2.33% (ff_cold, n = 4) | ac |
 | THD at f0, 2 µA peak | ≤ −40 dB | −57.0 dB | −43.7 dB (ss_hot, n = 1) | thd |
-| THD at f0, 10 fixed-seed mismatch samples at ff_hot | ≤ −40 dB | | −40.7 dB (sample 3) | thd |
+| THD at f0, 10 fixed-seed mismatch samples at ff_hot | ≤ −40 dB | | −45.0 dB (sample 10) | thd |
 | well forward bias, 2 µA peak | ≤ 400 mV | 170 mV | 172 mV (ff_cold) | thd |
-| well forward bias, 10 µs supply ramp | ≤ 400 mV | 151 mV | 254 mV (ss_cold) | startup |
+| well forward bias, 10 µs supply ramp | ≤ 400 mV | 122 mV | 221 mV (ss_cold) | startup |
 | settling after the 10 µs ramp | ≤ 100 µs | 28.9 µs | 31.9 µs (ss_hot) | startup |
 | phase margin of each OTA loop | ≥ 50° | 58.2° | 53.6° (ff_hot, n conveyor) | stab |
 | supply current, n = 4 | ≤ 250 µA at tt | 231.4 µA | | supply |
@@ -57,21 +57,23 @@ its limit and its figures.
 | setup and hold slack, 5% derate, slow and fast Liberty | ≥ 0 ns | setup 3.363 ns, hold 0.276 ns at worst | no corner | flow |
 
 The project's own rows follow: the 200 µs supply ramp (bench
-startup_slow), a brown-out to 0.55 V for 20 µs in the start-up bench, the
-lowpass output, the phase margin under mismatch, and each drawn block
-alone. The hold release margin is the supply at which the power-on hold
+startup_slow), a brown-out to 0.55 V for 20 µs and a power cycle to 0 V for
+20 µs in the start-up bench, the lowpass output, the phase margin under
+mismatch, and each drawn block alone. The hold release margin is the supply at which the power-on hold
 releases less the supply at which the bias is alive.
 
 | row | limit | tt | worst of the four extreme corners | source |
 |---|---|---|---|---|
-| hold release margin, 200 µs ramp | ≥ 0 mV | 265 mV | 230 mV (ff_hot) | startup_slow |
-| well forward bias, 200 µs ramp | ≤ 400 mV | 105 mV | 125 mV (ss_cold) | startup_slow |
+| hold release margin, 200 µs ramp | ≥ 0 mV | 265 mV | 226 mV (ff_hot) | startup_slow |
+| well forward bias, 200 µs ramp | ≤ 400 mV | 105 mV | 113 mV (ff_cold) | startup_slow |
 | settling after the 200 µs ramp | ≤ 100 µs | 3.7 µs | 9.3 µs (ss_cold) | startup_slow |
 | well forward bias through a brown-out and after | ≤ 400 mV | 308 mV | 337 mV (ff_cold) | startup |
 | settling after the brown-out's return | ≤ 100 µs | 15.5 µs | 32.9 µs (ss_hot) | startup |
+| well forward bias through a power cycle and after | ≤ 400 mV | 164 mV | 270 mV (ss_cold) | startup |
+| settling after the power cycle's return | ≤ 100 µs | 31.5 µs | 33.0 µs (ss_hot) | startup |
 | lowpass THD at f0, 2 µA peak | ≤ −40 dB | −50.0 dB | −44.9 dB (ss_hot, n = 4) | thd |
-| lowpass THD, 10 fixed-seed mismatch samples at ff_hot | ≤ −40 dB | | −38.7 dB (sample 5), missed | thd |
-| phase margin, 5 fixed-seed mismatch samples at ff_hot | ≥ 50° | | 53.3° | stab |
+| lowpass THD, 10 fixed-seed mismatch samples at ff_hot | ≤ −40 dB | | −39.7 dB (sample 2, n = 1), missed | thd |
+| phase margin, 5 fixed-seed mismatch samples at ff_hot | ≥ 50° | | 53.5° | stab |
 | OTA3 gm at n = 1, extracted, alone | 21.7 to 35.4 µS | 30.89 µS | 26.97 (ss_hot) to 34.51 µS (ff_cold) | `signoff run signoff/ota3.toml` |
 | OTA3 gm(4)/(4·gm(1)), extracted, alone | 0.95 to 1.05 | 1.000 | 0.9995 (ss_hot) to 1.0023 (ff_hot) | the same run |
 | cdu current gains at 1 MHz, extracted, alone | 0.98 to 1.02 | 1.0002 (p), 1.0000 (n) | 0.9996 (ss_cold, n) to 1.0003 (ff_hot, p) | `signoff run signoff/cdu.toml` |
@@ -86,8 +88,8 @@ table gives them with their layout plots.
 | cdu | 13 030 µm² (138.7 × 94.0 µm) | 0 | match | [doc/plots/cdu_layout.png](doc/plots/cdu_layout.png) |
 | outmirror | 833 µm² (40.4 × 20.6 µm) | 0 | match | [doc/plots/outmirror_layout.png](doc/plots/outmirror_layout.png) |
 
-The figures are from the clean-clone run of `.ci/run` on commit 24846d6
-(25 December 2026). It gave SIGNOFF OPEN for coaxtune, and SIGNOFF PASS for
+The figures are from the clean-clone run of `.ci/run` on commit 6cf3c3e
+(26 December 2026). It gave SIGNOFF OPEN for coaxtune, and SIGNOFF PASS for
 cdu, ota3 and outmirror. Only coaxtune:spec:thd_lp_mc failed, and it
 stands in `signoff/pending`. All four planted faults were caught:
 the n conveyor's compensation at a third, in the cell and its drawing, by pm
@@ -96,14 +98,16 @@ the n conveyor's compensation at a third, in the cell and its drawing, by pm
 failures), and the joined wells by OTA3's LVS.
 
 Four items stand in `signoff/pending`, each with its figure and attempts.
-The lowpass THD row under mismatch is missed (−38.7 dB against −40 dB in
+The lowpass THD row under mismatch is missed (−39.7 dB against −40 dB in
 one of ten samples at ff_hot). The stage's budget of 3 dB inside the THD
-rows holds nominally (−43.7 dB at worst) but not under mismatch, where the
-bandpass row is met by 0.7 dB in the ten fixed-seed samples at ff_hot. The
-design notes' section 11.6 traces both
-to DC offsets that OTA3's single-slice copies and quarter-scale pMOS
-mirror put on xp and xm. OTA3's unit phase at 2.2 MHz spreads 0.266° at
-ff_hot against a 0.2° target, and the 1% supply-ripple stretch is missed
+rows holds nominally (−43.7 dB at worst) and in this run's ten fixed-seed
+samples at ff_hot (−45.0 dB at worst), but not across draws. With the draws
+of commit 24846d6, before the bias cell gained devices, the bandpass row was
+met by only 0.7 dB in the ten samples at ff_hot, and at tt, n = 4 a sample
+whose lowpass output clips misses it (datasheet, section 8.4). The design
+notes' section 11.6 traces both to DC offsets that OTA3's single-slice
+copies and quarter-scale pMOS mirror put on xp and xm. OTA3's unit phase at
+2.2 MHz spreads 0.267° at ff_hot against a 0.2° target, and the 1% supply-ripple stretch is missed
 (2.33% at worst). The input range beyond the specified 2 µA peak is in the
 datasheet's section 4.2, from `make overdrive` on commit 24846d6. The
 datasheet, doc/datasheet.md, gives every figure at every corner, and
@@ -111,7 +115,8 @@ doc/design_review.rst the review's findings with the runs that cover them.
 
 The model's Monte Carlo (`make mc`) and `make crossings` were last run on
 the circuit of cf35245, with OTA3 alone drawn, and not again on the drawn
-signal path.
+signal path. Only the start-up bench at the seventh crossing, where a power
+cycle was worst, ran on commit 6cf3c3e and met row wells_cycle_x (250.0 mV).
 
 ![Bandpass responses at tt](doc/plots/bandpass.png)
 
@@ -136,8 +141,8 @@ the transistor netlist of the routed decoder under `build/flow`. Outside
 CI, `make headroom` prints every current source's and cascode's vds − vdsat
 at the five corners, `make crossings` runs the block benches and the
 whole filter's ac, thd and stab at six crossings of the specification's
-ranges, and `make mc` runs the model's f0 Monte Carlo at tt (about 6
-minutes on two cores) and draws `doc/plots/model_mc.png` and
+ranges and the start-up bench at a seventh, and `make mc` runs the model's
+f0 Monte Carlo at tt (about 6 minutes on two cores) and draws `doc/plots/model_mc.png` and
 `doc/plots/model_ac.png`. `make overdrive` runs the thd deck at 4 and
 10 µA peak and the recovery from a burst at 2, 4 and 10 µA, at ff_hot and
 ss_hot.
@@ -151,10 +156,15 @@ three drawn blocks, and holds each figure to the locked limits. Only its last li
 failed stands in `signoff/pending`. `.ci/run` installs what the tests use and
 runs `make test`.
 
-`make test` took 1259 s (21.0 minutes) in that clean-clone run of
-`.ci/run` on 8 cores with the three blocks drawn, within the 30 minutes of
-the stage's budget (920 s with OTA3 alone drawn, on commit d065bec). The
-design notes' section 11.7 gives each bench's CPU time.
+`make test` took 2992 s (49.9 minutes) in that clean-clone run of
+`.ci/run` on 8 cores, over the 30 minutes that CI aims at. Its machine ran
+slower than that of the run of 24846d6, where `make test` took 1259 s: the
+benches whose decks did not change took 2.0 to 2.6 times their CPU time
+there. The power cycle lengthens the start-up bench's n = 4 run from 262 to
+404 µs, and its CPU time rose 2.9 times. Scaled by the other benches'
+ratio, that is about 390 s more CPU than in the run of 24846d6, or about
+22 minutes of `make test` on that machine, an estimate that was not run.
+The design notes' sections 11.7 and 12 give each bench's CPU time.
 
 ## 3. Layout of the repository
 

@@ -59,7 +59,10 @@ float each bulk-driven source up until its source-well junction carried it,
 bulk-driven devices stay on and their sources rest on their drains. hold is
 high as soon as the level detector's output falls, so that a brown-out
 asserts it at once, and low only once the detector is satisfied and the
-delay has run out.
+delay has run out. A fall to 0 V faster than the detector follows is met by
+a power-off reset inside `bias`: fed by vmid's charge, it takes hold, holdb,
+vgb and vbn to vss while the supply is off, so that the return starts as a
+first power-up does.
 
 `cdu` reads hold from the shared lines, with no pin of its own: vbn at vss
 while vbnc stays up (vbnc − vbn is 0.14 to 0.18 V in operation, 0.45 V or

@@ -1285,3 +1285,105 @@ and 31 s (ota3) of CPU over the five corners. An earlier clean-clone run of
 commit a6a067a, with the same circuit and the lowpass row's pending key not
 yet in the check's form, gave the same values.csv and ended SIGNOFF FAIL
 for coaxtune on that key.
+
+## 12. Power cycle (R43)
+
+Figures in this section are from the start-up bench, OTA3, cdu and
+outmirror extracted and bias schematic. The five corners' figures of the
+circuit as built come from the clean-clone CI run of commit 6cf3c3e, and
+the rest from `signoff sim crossings/crossings.toml startup` outside CI on
+the commits named, at the five corners and at ss, 1.32 V, −20 °C with wcs
+passives (x_ss_cold_hi_wcs, the crossing). Cases with other edges or off
+times come from a copy of that bench, run by hand from a settled state at
+n = 4.
+
+- **Symptom.** A power cycle (the supply to 0 V in 1 µs, 20 µs off, back
+  in 1 µs) left the replica's source 438.6 mV over its well vmid at
+  ss_cold and 512.3 mV at the crossing (row 400 mV, commit e7509fe). The
+  other corners met the row (122.9 to 319.0 mV), settling was within
+  38 µs everywhere, and a first power-up met it at the same corners.
+- **Cause, found by probing the cycle.** A 1 µs fall does not trip the
+  level detector, because kn's capacitor to vdd drags kn down with the
+  supply and ok stays up. hold stays low, and its own capacitor to vdd
+  couples it to −0.30 V. vgb keeps 0.28 V and vbn 0.40 V through the off
+  time, since the gate-drive amplifier and every pull-down are unpowered.
+  On the return hold starts below vss and ok at 0.15 V, so hold lags the
+  supply by about 0.18 V. The replica's pMOS conducts from about 0.45 V
+  while xpds is still off, and srep rises to vgb plus the replica's
+  source-gate voltage with vmid near 0 V behind its filter.
+- **Fix.** vmid keeps its charge for microseconds once the supply has
+  gone (12 pF behind the divider). A pMOS in its own well at vmid, gated by
+  vdd, lifts poff once vdd is a threshold under vmid, and six nMOS clear
+  hold, holdb, ok, tc, vgb and vbn to vss, the state a first power-up
+  starts from. An nMOS gated by vdd holds poff at vss while the supply is
+  up, and in a 0.55 V dip poff stays under 0.1 mV (tt and ff_cold). xpds is
+  w = 2u, so that it sinks the replica's current from a gate near 0.45 V.
+  Rows wells_cycle and cycle hold the case at every corner, and row
+  wells_cycle_x of crossings/crossings.toml at the crossing (`make
+  crossings`). In the CI run of 6cf3c3e the wells read 164.2, 270.2, 150.0,
+  172.6 and 122.9 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot, and the
+  settling 31.5, 31.4, 33.0, 29.3 and 30.9 µs. At the crossing the wells
+  read 250.0 mV (commit 6cf3c3e). The brown-out rows did not move, and the
+  10 µs ramp's wells fell from 254.4 to 221.0 mV at ss_cold.
+- **Attempt 1, a reset of vgb, vbn, hold, ok and tc with xpds as it was.**
+  342 mV at ss_cold and 262 mV at the crossing. vbn came down only to
+  0.15 V, since poff follows vmid, 0.54 V at ss_cold, and the 0.5 µm xpds
+  could not sink the replica's current from a gate near 0.45 V.
+- **Attempt 2, the same with xpds at w = 2u.** 270 and 250 mV.
+- **Attempt 3, vgb and vbn alone.** 365 and 341 mV. The hold's own reset
+  carries most of the fix: with hold at vss when the supply returns, it
+  follows the supply as in a first power-up and clears vgb itself.
+- **Attempt 4, vgb and hold alone.** 266 and 262 mV, and the same with
+  ok and tc added. A 10 µs return then gave 410.9 and 417.5 mV on the
+  p conveyor's tail over vmid, because vbn kept 0.41 V and turned the
+  tails on before hold parked vbp. vbn's and holdb's resets went in.
+- **tc's reset leaked into the delay.** Drawn first at l = 0.3u (commit
+  cb7612a), it leaked 6.4 nA at ff_hot against the delay's sink of about
+  70 nA, and the 200 µs ramp's release margin at ff_hot fell from 230.2 to
+  204.4 mV (clean-clone CI run of 84b6803). This kit's nMOS leaks least at
+  minimum length (1.1 nA at l = 0.13u, a lone device at 0.6 V), and xpot
+  is 0.13 µm long now. The margin reads 225.5 mV in the run of 6cf3c3e.
+- **The model's OTA3 block run lost its operating point.** In the
+  clean-clone CI run of fbcfffd, ota3_gm's operating point at n = 4, tt
+  failed through gmin and source stepping into ngspice's transient op,
+  which left the hold latched (1.4 nA in OTA3), and the model bench
+  refused the run, so row model failed at tt. The same deck had converged
+  on 84b6803, whose bias differed only in xpot's length. As in the ac
+  bench, a starting guess near the solution (.nodeset on the bias lines,
+  vmid, X, zc and xm) removes the chance. With it the model bench
+  converged at all five corners, with row model at −0.28 to +0.34%, the
+  figures of the run of 84b6803.
+- **Other edges and off times**, by hand on the circuit of commit
+  fbcfffd. The table below gives the worst forward bias of each case.
+
+| case | ss_cold | x_ss_cold_hi_wcs |
+|---|---|---|
+| 1 µs fall, 20 µs off, 10 µs return | 253.1 mV | 231.5 mV |
+| 10 µs fall, 20 µs off, 10 µs return | 356.9 mV | 185.3 mV |
+| 1 µs fall, 200 µs off, 1 µs return | 253.4 mV | 255.5 mV |
+| 1 µs fall, 2 µs off, 1 µs return | 137.4 mV | 128.5 mV |
+| 1 µs fall, 5 µs off, 1 µs return | 163.3 mV | 128.5 mV |
+
+  With 10 µs edges at ss_cold the detector trips in the fall, and the
+  figure is the n conveyor's input device, as in the brown-out. The old
+  circuit gave 356.9 mV there too, and 418.5 and 438.2 mV with the 10 µs
+  return.
+- **CI time.** `make test` took 2992 s on 8 cores in the clean-clone run
+  of 6cf3c3e, on a slower machine than the run of 24846d6 (section 11.7,
+  1259 s). The benches whose decks did not change took 2.0 to 2.6 times
+  their CPU time there, and startup 2.9 times, since its n = 4 run now
+  lasts 404 µs in place of 262 µs. The table below gives each bench's CPU
+  time in seconds in the run of 6cf3c3e (`python3 -m coaxtune.cputime`).
+
+| bench | runs | tt | ss_cold | ss_hot | ff_cold | ff_hot | all runs | share |
+|---|---|---|---|---|---|---|---|---|
+| thd | 15 | 343 | 363 | 330 | 352 | 3779 (11 runs) | 5168 | 28% |
+| startup | 5 | 927 | 905 | 925 | 919 | 858 | 4534 | 24% |
+| ac | 35 | 2380 (31 runs) | 102 | 75 | 78 | 70 | 2705 | 15% |
+| startup_slow | 5 | 426 | 446 | 452 | 441 | 444 | 2210 | 12% |
+| steps | 5 | 335 | 361 | 335 | 353 | 360 | 1744 | 9% |
+| model | 5 | 192 | 243 | 172 | 191 | 154 | 952 | 5% |
+| stab | 10 | 97 | 150 | 108 | 112 | 477 (6 runs) | 943 | 5% |
+| noise | 5 | 64 | 83 | 73 | 63 | 57 | 340 | 2% |
+| supply | 1 | 15 | | | | | 15 | 0% |
+| all | 86 | | | | | | 18610 | 100% |
