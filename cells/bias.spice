@@ -127,9 +127,9 @@ xpdg   vgb    hold   vss  vss  sg13_lv_nmos  w=1u  l=0.13u ng=1
 * its resistor needs more supply than any bias branch; ok goes high once
 * it carries 0.80-0.86 of its current (in hold), low again below 0.46-0.49
 * (after release). Row release_slow holds its margin over the bias's alive
-* level. A dip to 0.55 V trips it at ss only when ibias falls in proportion
-* to the supply: at tt and ff the canary still carries 0.52 to 0.76 of its
-* share.
+* level. With ibias falling in proportion to the supply, a dip to 0.55 V
+* trips it at ss only: at tt and ff the canary still carries 0.52 to 0.76
+* of its share.
 * canary: 2 uA
 xkn    k1     vbn_r  vss  vss  sg13_lv_nmos  w=1u  l=2u    ng=1
 xknc   kc     vbnc   k1   vss  sg13_lv_nmos  w=1u  l=0.5u  ng=1
@@ -242,8 +242,8 @@ xpon   vbn    poff   vss  vss  sg13_lv_nmos  w=2u  l=0.13u ng=1
 xpoh   hold   poff   vss  vss  sg13_lv_nmos  w=1u  l=0.13u ng=1
 xpob   holdb  poff   vss  vss  sg13_lv_nmos  w=1u  l=0.13u ng=1
 xpok   ok     poff   vss  vss  sg13_lv_nmos  w=1u  l=0.13u ng=1
-* minimum length: this kit's nMOS leaks least there (1.1 nA at ff_hot
-* against the delay's sink of about 70 nA, 6.4 nA at l=0.3u)
+* minimum length: this kit's nMOS leaks least there (1.1 nA at ff_hot,
+* 6.4 nA at l=0.3u); the delay's sink is about 70 nA at tt
 xpot   tc     poff   vss  vss  sg13_lv_nmos  w=1u  l=0.13u ng=1
 
 .ends bias

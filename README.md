@@ -116,7 +116,8 @@ doc/design_review.rst the review's findings with the runs that cover them.
 The model's Monte Carlo (`make mc`) and `make crossings` were last run on
 the circuit of cf35245, with OTA3 alone drawn, and not again on the drawn
 signal path. Only the start-up bench at the seventh crossing, where a power
-cycle was worst, ran on commit 6cf3c3e and met row wells_cycle_x (250.0 mV).
+cycle was worst, ran on commit 6cf3c3e with the three blocks extracted and
+met row wells_cycle_x (250.0 mV).
 
 ![Bandpass responses at tt](doc/plots/bandpass.png)
 

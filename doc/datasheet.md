@@ -162,9 +162,10 @@ was probed. A power-off reset in bias, fed by the charge that vmid keeps
 for some microseconds, takes the hold's nodes, vgb and vbn to vss while
 the supply is off, so that the return starts as a first power-up does. The
 largest forward bias is at ss_cold. Outside CI, `make crossings` runs the
-same case at ss, 1.32 V, −20 °C (250.0 mV on commit 6cf3c3e). A 10 µs
-return, 10 µs edges, and off times of 2 µs to 200 µs, run by hand at
-ss_cold and that crossing, stay within 357 mV (design notes, section 12).
+same case at ss, 1.32 V, −20 °C (250.0 mV on commit 6cf3c3e, extracted).
+A 10 µs return, 10 µs edges, and off times of 2 µs to 200 µs, run by hand
+on the circuit of fbcfffd at ss_cold and that crossing, stay within 357 mV
+(design notes, section 12).
 
 ### 4.2 Input range
 
@@ -422,7 +423,8 @@ passives, on the circuit of commit cf35245, before the repairs of the
 design notes' section 9 and before the drawings. Every locked row held
 there. It was not run again. The design notes give that table. The
 start-up bench at the seventh crossing, ss at 1.32 V and −20 °C with wcs
-passives, ran on commit 6cf3c3e and met row wells_cycle_x (250.0 mV).
+passives, ran on commit 6cf3c3e with the three blocks extracted and met
+row wells_cycle_x (250.0 mV).
 
 ### 8.4 Open items
 
