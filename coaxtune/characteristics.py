@@ -48,6 +48,7 @@ LABELS = {
     "brownout":           "settling after a brown-out",
     "wells_cycle":        "well forward bias, power cycle",
     "cycle":              "settling after a power cycle",
+    "wells_trip":         "well forward bias, brown-out at the trip point",
     "thd_lp":             "lowpass THD at f0, 2 µA peak",
     "thd_lp_mc":          "lowpass THD, 10 mismatch samples",
     "pm_mc":              "phase margin, 5 mismatch samples",
