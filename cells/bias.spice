@@ -20,9 +20,15 @@ xmn0   nr     vbn_r  vss  vss  sg13_lv_nmos  w=5u  l=2u    ng=5
 xrsn1  vbn_r  vbs1   vss     rppd          w=0.5u  l=98u   b=0
 xrsn2  vbs1   vbs    vss     rppd          w=0.5u  l=98u   b=0
 xsn    vbs    holdb  vbn  vss  sg13_lv_nmos  w=1u  l=0.13u ng=1
-* w=2u: vbn down about 0.1 us after hold at 0.55 V (ss_cold); cdu reads
-* hold from vbn and pulls its stage-one nodes down only then
-xpdn   vbn    hold   vss  vss  sg13_lv_nmos  w=2u  l=0.13u ng=1
+* cdu reads hold from vbn at vss and then pulls its stage-one nodes down
+* xpdk: vbn falls only once xpup has lifted vbp a threshold above vss, so
+* the tails stop before the loads' cascodes. In a slow hold (a dip just
+* under the trip point) the tails otherwise charged ng with the loads off,
+* and n fell under ntl. In a dip to 0.55 V at ss_cold xpup cannot lift vbp
+* against the running reference: both lines stay up through the dip, and
+* the conveyors run on.
+xpdn   vbn    hold   pdk  vss  sg13_lv_nmos  w=2u  l=0.13u ng=1
+xpdk   pdk    vbp    vss  vss  sg13_lv_nmos  w=2u  l=0.13u ng=1
 xcbn   vbn    vss    cap_cmim                w=20u l=20u
 xcbnc  vbnc   vss    cap_cmim                w=20u l=20u
 
@@ -35,7 +41,7 @@ xcbnc  vbnc   vss    cap_cmim                w=20u l=20u
 * push the PUC cascodes of ota3's tails (18 mV left at ss_hot) out of
 * saturation instead. outmirror's xm diode cascode is 6 mV into triode at
 * ff_hot already.
-* off in hold (vbn at vss), vbp parked at vdd
+* off once the hold has taken vbn to vss, vbp parked at vdd
 * w=1.25u: 2.5 uA, a quarter more in every pMOS tail, for THD under
 * mismatch at ff_hot (design notes, attempt 9)
 xmn1   n1     vbn    vss  vss  sg13_lv_nmos  w=1.25u l=2u   ng=1
@@ -104,7 +110,7 @@ xmnd   drep   drep   vss  vss  sg13_lv_nmos  w=1u  l=1u    ng=1
 xpds   srep   hold   vss  vss  sg13_lv_nmos  w=2u  l=0.13u ng=1
 
 *---- gate-drive amplifier -----------------------------------------------------
-* nMOS pair, inputs near 0.58 vdd; tail on vbn, off in hold
+* nMOS pair, inputs near 0.58 vdd; tail on vbn, off with vbn at vss
 * srep on the inverting side; l=2u mirrors: 30-34 dB loop gain
 xmt    tl     vbn    vss  vss  sg13_lv_nmos  w=1u  l=2u    ng=1
 xm1    a1     ainm   tl   vss  sg13_lv_nmos  w=4u  l=1u    ng=2
@@ -211,8 +217,8 @@ xchb   holdb  vss    cap_cmim                w=10u l=10u
 *---- clamps -------------------------------------------------------------------
 * vh: a second vdd/2 divider (4 x 50 kOhm, 6 uA), on only in hold
 * stiff enough to carry C1, C2 and n along the ramp; floats after release
-* It holds only with cdu's output copies off: in hold cdu pulls their
-* gates ng and pg to vss (design notes 6.2).
+* It holds only with cdu's output copies off: once vbn is at vss, cdu pulls
+* their gates ng and pg to vss (design notes 6.2).
 xvhp   vh1    holdb  vdd  vdd  sg13_lv_pmos  w=2u  l=0.13u ng=1
 xrh1   vh1    vha    vss     rppd          w=0.5u  l=98u   b=0
 xrh2   vha    vh     vss     rppd          w=0.5u  l=98u   b=0
