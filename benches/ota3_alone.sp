@@ -35,6 +35,14 @@ xm1   vdd 0 vbp vbpc vbn vbnc zc xm ibp ilp outmirror
 xlb   ibp ibp 0 0 sg13_lv_nmos w=2u l=1u ng=1
 xll   ilp ilp 0 0 sg13_lv_nmos w=2u l=1u ng=1
 
+*---- starting guess -----------------------------------------------------------
+* Each op starts from scratch, and gmin and source stepping can fail into
+* the transient op, which leaves the hold latched (n = 3 at ff_cold, its
+* 2.2 MHz op): a starting guess near the solution removes the chance.
+.nodeset v(ibias)=0.55 v(vmid)={vdd/2} v(xq)={vdd/2}
++ v(vbp)={vdd-0.59} v(vbpc)={vdd-0.69} v(vbn)=0.39 v(vbnc)=0.55
++ v(zc)={vdd-0.47} v(xm)={vdd-0.67}
+
 *---- gm at each state's f0 (1.1 MHz * sqrt(n)) --------------------------------
 * and i(vxp) at 2.2 MHz in every state: each unit's own current is the
 * difference of successive states, its phase the unit's phase
