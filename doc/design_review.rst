@@ -10,7 +10,7 @@ at transistor level (R10 to R19). The third read the architecture for the drawn 
 the model and the logic (R20 to R25). The fourth read the drawn core, the model
 and the logic as built (R26 to R34), and ran cases the project had not run on
 that circuit (R40 to R42). The fifth read the plan for the drawn signal path
-and the tuning (R35 to R39). R43 and R44 were found later, on the drawn
+and the tuning (R35 to R39). R43 to R45 were found later, on the drawn
 circuit. Each finding needs a test or run that
 shows it handled. This table names that test or run and its result. R35
 to R38 belong to the tuning, which is not built yet, and are not in it.
@@ -240,3 +240,8 @@ fix or the reason for none, and the test or run with its result.
      - medium
      - Narrowed in README section 1 and datasheet sections 2, 4.1, 8.4.
      - Reading both documents.
+   * - R45
+     - A dip just under the detector's trip point left the n conveyor's tail 565 mV over its well.
+     - high
+     - vbn falls once vbp is lifted; row wells_trip (design notes 13).
+     - wells_trip: 182.0 mV at ss_cold, CI run of f848489.

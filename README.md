@@ -38,13 +38,13 @@ its limit and its figures.
 |---|---|---|---|---|
 | f0 at n = 1 | 0.8 to 1.5 MHz | 1.101 MHz | 0.889 (ss_hot) to 1.353 MHz (ff_cold) | ac |
 | f0(4)/f0(1) | 1.7 to 2.2 | 1.993 | 2.004 (ff_hot) | ac |
-| f0(4)/f0(1), 30 fixed-seed mismatch samples at tt | 1.7 to 2.2 | 1.948 to 2.037 | | ac |
+| f0(4)/f0(1), 30 fixed-seed mismatch samples at tt | 1.7 to 2.2 | 1.938 to 2.050 | | ac |
 | f0(n)/(√n f0(1)), n = 2, 3, 4 | 0.85 to 1.10 | within 0.996 to 1.003 at every corner | | ac |
 | gain at each state's f0, stepping n 1 → 4 | ±1 dB at tt, ±3 dB | −0.17 to −0.10 dB | −0.49 dB (ss_hot) | steps |
 | selectivity, f0 over 3·f0 | ≥ 8 dB | 10.5 dB (n = 1) to 15.9 dB | 9.96 dB (ff_hot, n = 1) | steps |
-| supply ripple out, 10 mV at f0 | ≤ 5% (stretch 1%) | 1.15 to 2.15% | 2.33% (ff_cold, n = 4) | ac |
+| supply ripple out, 10 mV at f0 | ≤ 5% (stretch 1%) | 1.16 to 2.17% | 2.35% (ff_cold, n = 4) | ac |
 | THD at f0, 2 µA peak | ≤ −40 dB | −57.0 dB | −43.7 dB (ss_hot, n = 1) | thd |
-| THD at f0, 10 fixed-seed mismatch samples at ff_hot | ≤ −40 dB | | −45.0 dB (sample 10) | thd |
+| THD at f0, 10 fixed-seed mismatch samples at ff_hot | ≤ −40 dB | | −44.4 dB (sample 2) | thd |
 | well forward bias, 2 µA peak | ≤ 400 mV | 170 mV | 172 mV (ff_cold) | thd |
 | well forward bias, 10 µs supply ramp | ≤ 400 mV | 122 mV | 221 mV (ss_cold) | startup |
 | settling after the 10 µs ramp | ≤ 100 µs | 28.9 µs | 31.9 µs (ss_hot) | startup |
@@ -58,9 +58,11 @@ its limit and its figures.
 
 The project's own rows follow: the 200 µs supply ramp (bench
 startup_slow), a brown-out to 0.55 V for 20 µs and a power cycle to 0 V for
-20 µs in the start-up bench, the lowpass output, the phase margin under
-mismatch, and each drawn block alone. The hold release margin is the supply at which the power-on hold
-releases less the supply at which the bias is alive.
+20 µs in the start-up bench, a brown-out to 0.65 V, just under the level
+detector's trip point at ss_cold (bench brownout_trip), the lowpass output,
+the phase margin under mismatch, and each drawn block alone. The hold
+release margin is the supply at which the power-on hold releases less the
+supply at which the bias is alive.
 
 | row | limit | tt | worst of the four extreme corners | source |
 |---|---|---|---|---|
@@ -69,11 +71,12 @@ releases less the supply at which the bias is alive.
 | settling after the 200 µs ramp | ≤ 100 µs | 3.7 µs | 9.3 µs (ss_cold) | startup_slow |
 | well forward bias through a brown-out and after | ≤ 400 mV | 308 mV | 337 mV (ff_cold) | startup |
 | settling after the brown-out's return | ≤ 100 µs | 15.5 µs | 32.9 µs (ss_hot) | startup |
-| well forward bias through a power cycle and after | ≤ 400 mV | 164 mV | 270 mV (ss_cold) | startup |
+| well forward bias through a power cycle and after | ≤ 400 mV | 164 mV | 267 mV (ss_cold) | startup |
 | settling after the power cycle's return | ≤ 100 µs | 31.5 µs | 33.0 µs (ss_hot) | startup |
+| well forward bias through a brown-out to 0.65 V and after | ≤ 400 mV | 183 mV | 224 mV (ff_cold) | brownout_trip |
 | lowpass THD at f0, 2 µA peak | ≤ −40 dB | −50.0 dB | −44.9 dB (ss_hot, n = 4) | thd |
-| lowpass THD, 10 fixed-seed mismatch samples at ff_hot | ≤ −40 dB | | −39.7 dB (sample 2, n = 1), missed | thd |
-| phase margin, 5 fixed-seed mismatch samples at ff_hot | ≥ 50° | | 53.5° | stab |
+| lowpass THD, 10 fixed-seed mismatch samples at ff_hot | ≤ −40 dB | | −39.4 dB (sample 2, n = 1), missed | thd |
+| phase margin, 5 fixed-seed mismatch samples at ff_hot | ≥ 50° | | 52.6° | stab |
 | OTA3 gm at n = 1, extracted, alone | 21.7 to 35.4 µS | 30.89 µS | 26.97 (ss_hot) to 34.51 µS (ff_cold) | `signoff run signoff/ota3.toml` |
 | OTA3 gm(4)/(4·gm(1)), extracted, alone | 0.95 to 1.05 | 1.000 | 0.9995 (ss_hot) to 1.0023 (ff_hot) | the same run |
 | cdu current gains at 1 MHz, extracted, alone | 0.98 to 1.02 | 1.0002 (p), 1.0000 (n) | 0.9996 (ss_cold, n) to 1.0003 (ff_hot, p) | `signoff run signoff/cdu.toml` |
@@ -88,27 +91,29 @@ table gives them with their layout plots.
 | cdu | 13 030 µm² (138.7 × 94.0 µm) | 0 | match | [doc/plots/cdu_layout.png](doc/plots/cdu_layout.png) |
 | outmirror | 833 µm² (40.4 × 20.6 µm) | 0 | match | [doc/plots/outmirror_layout.png](doc/plots/outmirror_layout.png) |
 
-The figures are from the clean-clone run of `.ci/run` on commit 6cf3c3e
-(26 December 2026). It gave SIGNOFF OPEN for coaxtune, and SIGNOFF PASS for
-cdu, ota3 and outmirror. Only coaxtune:spec:thd_lp_mc failed, and it
-stands in `signoff/pending`. All four planted faults were caught:
-the n conveyor's compensation at a third, in the cell and its drawing, by pm
-(24.0° at ff_cold), the bias reference at twice its width by f0_n1
-(0.723 MHz at ss_hot), the decoder's exclusive or by logic_bench (10
-failures), and the joined wells by OTA3's LVS.
+The figures are from the clean-clone run of `.ci/run` on commit f848489 (26
+December 2026). It gave SIGNOFF OPEN for coaxtune, and SIGNOFF PASS for cdu,
+ota3 and outmirror. Only coaxtune:spec:thd_lp_mc failed, and it stands in
+`signoff/pending`. OTA3's unit phase comes from `signoff sim
+signoff/ota3.toml alone` on commit b61efad, which gives that bench a
+starting guess for its operating points (design notes, section 13). All four
+planted faults were caught: the n conveyor's compensation at a third, in the
+cell and its drawing, by pm (24.0° at ff_cold), the bias reference at twice
+its width by f0_n1 (0.723 MHz at ss_hot), the decoder's exclusive or by
+logic_bench (10 failures), and the joined wells by OTA3's LVS.
 
 Four items stand in `signoff/pending`, each with its figure and attempts.
-The lowpass THD row under mismatch is missed (−39.7 dB against −40 dB in
-one of ten samples at ff_hot). The stage's budget of 3 dB inside the THD
+The lowpass THD row under mismatch is missed (−39.4 and −39.6 dB against
+−40 dB in two of ten samples at ff_hot). The stage's budget of 3 dB inside the THD
 rows holds nominally (−43.7 dB at worst) and in this run's ten fixed-seed
-samples at ff_hot (−45.0 dB at worst), but not across draws. With the draws
+samples at ff_hot (−44.4 dB at worst), but not across draws. With the draws
 of commit 24846d6, before the bias cell gained devices, the bandpass row was
 met by only 0.7 dB in the ten samples at ff_hot, and at tt, n = 4 a sample
 whose lowpass output clips misses it (datasheet, section 8.4). The design
 notes' section 11.6 traces both to DC offsets that OTA3's single-slice
 copies and quarter-scale pMOS mirror put on xp and xm. OTA3's unit phase at
-2.2 MHz spreads 0.267° at ff_hot against a 0.2° target, and the 1% supply-ripple stretch is missed
-(2.33% at worst). The input range beyond the specified 2 µA peak is in the
+2.2 MHz spreads 0.267° at ff_hot against a 0.2° target, and the 1%
+supply-ripple stretch is missed (2.35% at worst). The input range beyond the specified 2 µA peak is in the
 datasheet's section 4.2, from `make overdrive` on commit 24846d6. The
 datasheet, doc/datasheet.md, gives every figure at every corner, and
 doc/design_review.rst the review's findings with the runs that cover them.
@@ -116,8 +121,8 @@ doc/design_review.rst the review's findings with the runs that cover them.
 The model's Monte Carlo (`make mc`) and `make crossings` were last run on
 the circuit of cf35245, with OTA3 alone drawn, and not again on the drawn
 signal path. Only the start-up bench at the seventh crossing, where a power
-cycle was worst, ran on commit 6cf3c3e with the three blocks extracted and
-met row wells_cycle_x (250.0 mV).
+cycle was worst, ran on the circuit of f848489 with the three blocks
+extracted and met row wells_cycle_x (250.0 mV).
 
 ![Bandpass responses at tt](doc/plots/bandpass.png)
 

@@ -52,25 +52,31 @@ feedback loop: v(X) up, In up, z discharged, i_out(xp) down.
 `bias` makes hold (high while vmid settles) and holdb inside itself. While
 hold is high it clamps x, n and z to vh, a switched copy of the vmid divider
 (equal to vmid within 1 mV, so that the clamps do not load vmid's filter), and
-keeps vbp at vdd and vbn at vss, so that every current source is off, and vgb
-at vss. vgb is held low, not high: with vgb high the tails' off-leakage would
-float each bulk-driven source up until its source-well junction carried it,
-0.35 to 0.48 V of forward bias in the ramp bench; with vgb low the
-bulk-driven devices stay on and their sources rest on their drains. hold is
-high as soon as the level detector's output falls, so that a brown-out
-asserts it at once, and low only once the detector is satisfied and the
-delay has run out. A fall to 0 V faster than the detector follows is met by
-a power-off reset inside `bias`: fed by vmid's charge, it takes hold, holdb,
-vgb and vbn to vss while the supply is off, so that the return starts as a
-first power-up does.
+parks vbp at vdd and then vbn at vss, so that every current source is off, and
+holds vgb at vss. vgb is held low, not high: with vgb high the tails'
+off-leakage would float each bulk-driven source up until its source-well
+junction carried it, 0.35 to 0.48 V of forward bias in the ramp bench; with
+vgb low the bulk-driven devices stay on and their sources rest on their
+drains. hold is high as soon as the level detector's output falls, so that a
+brown-out asserts it at once, and low only once the detector is satisfied and
+the delay has run out. A fall to 0 V faster than the detector follows is met
+by a power-off reset inside `bias`: fed by vmid's charge, it takes hold,
+holdb, vgb and vbn to vss while the supply is off, so that the return starts
+as a first power-up does.
+
+vbn falls only once vbp is a threshold above vss, so the tails stop before
+the conveyors' loads even when hold rises slowly, as in a dip just under the
+level detector's trip point (design notes, section 13). In a dip to 0.55 V
+at ss_cold the hold cannot lift vbp against the running reference at that
+supply. Both lines then stay up through the dip and the conveyors run on.
 
 `cdu` reads hold from the shared lines, with no pin of its own: vbn at vss
-while vbnc stays up (vbnc − vbn is 0.14 to 0.18 V in operation, 0.45 V or
-more in hold). It then pulls both conveyors' stage-one nodes ng and pg to
-vss, so that their output copies stop sinking from n, z and X. Without that,
-vgb at vss joins ng and pg to the tails' nodes near vdd, and after a
-brown-out the copies pulled X, n and z off vh towards vss (design notes,
-section 6.2). The other blocks need no hold pin.
+while vbnc stays up (vbnc − vbn is 0.14 to 0.18 V in operation, 0.45 V or more
+once the hold has taken vbn to vss). It then pulls both conveyors' stage-one
+nodes ng and pg to vss, so that their output copies stop sinking from n, z and
+X. Without that, vgb at vss joins ng and pg to the tails' nodes near vdd, and
+after a brown-out the copies pulled X, n and z off vh towards vss (design
+notes, section 6.2). The other blocks need no hold pin.
 
 ## 5. Loops brought out for the stability bench
 

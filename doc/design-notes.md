@@ -1387,3 +1387,96 @@ n = 4.
 | noise | 5 | 64 | 83 | 73 | 63 | 57 | 340 | 2% |
 | supply | 1 | 15 | | | | | 15 | 0% |
 | all | 86 | | | | | | 18610 | 100% |
+
+## 13. Brown-out at the trip point (R45)
+
+Figures in this section are from the brownout_trip bench (a 10 µs ramp,
+n = 4, then a dip of 20 µs with 1 µs edges from 80 µs), OTA3, cdu and
+outmirror extracted and bias schematic, with ibias and the source's vdd/2
+node following the supply unless a line says otherwise. The five corners'
+figures at 0.65 V come from `signoff sim signoff/coaxtune.toml
+brownout_trip` on the circuits of commits 48b8cca (before) and f848489
+(after). The other dip levels come from copies of that run's netlist at
+the same corner, with bias swapped in, run by hand.
+
+- **Symptom.** A dip to 0.65 V at ss_cold, a few millivolts under the
+  level detector's trip point, left the n conveyor's tail node ntl
+  565.1 mV over n, the well of its input device xna (row wells_trip,
+  400 mV). The brown-out rows dip to 0.55 V, far under the trip point,
+  where ok and hold switch within half a microsecond.
+- **Cause.** Near its trip point the detector's ok falls over
+  microseconds, and hold rises over about a microsecond. xpdn took vbn to vss from hold
+  near 0.45 V, while vbp was parked only once holdb had fallen, about
+  0.15 µs later. In that window the n conveyor's mirror cascodes were off
+  and its pMOS tail still drove. ng rose to 0.65 V, the output copy on ng
+  pulled n from 0.42 to 0.06 V, and ntl stayed near 0.5 V. The order in
+  which the hold parked vbp and took vbn to vss was the fault, not the
+  clamps' divider.
+- **Fix, attempt 1.** xpdk, an nMOS with its gate on vbp, sits under
+  xpdn, so vbn falls only once xpup has lifted vbp a threshold above vss.
+  In a dip the hold asserts at 0.40 to 0.66 V of supply, and in every
+  tripping dip that was run the tails stopped before the loads' cascodes.
+  Row wells_trip then reads 182.0 mV at ss_cold, and 183.1, 154.6, 224.4 and
+  169.0 mV at tt, ss_hot, ff_cold and ff_hot, where 0.65 V does not trip
+  the detector, unchanged. In the start-up bench the 0.55 V brown-out's
+  wells fell from 328.3 to 162.8 mV at ss_cold and from 189.4 to 119.8 mV
+  at ss_hot, and the other rows kept their figures, as did startup_slow
+  (release margin 225.5 mV at ff_hot). At the crossing of `make
+  crossings` (ss, 1.32 V, −20 °C, wcs) the power cycle still reads
+  250.0 mV, and the brown-out 222.9 mV.
+- **What the fix leaves.** In dips to 0.55 and 0.50 V at ss_cold, xpup
+  cannot lift vbp against the running pMOS reference at that supply. vbn
+  and vbp stay up through the dip, and the conveyors run on while X, n and
+  z settle near mid-rail (162.8 and 229.2 mV of forward bias). From 0.58 V
+  up, and at the other corners in every tripping dip that was run, both
+  lines park. xpdk's gate adds a few femtofarads from vbp to vss, and the
+  supply-ripple figure at tt rose from 2.154 to 2.169% (row 5%).
+- **Attempt 2, a copy of a tail senses vbp.** A pMOS on vbp held a node
+  high while the tails conducted, and an inverter of it gated xpdk, so
+  that vbp's load stayed on the vdd side. It read 561.7 mV at 0.65 V. vbp
+  sits at 0.09 V in operation at that supply, and vbn fell with hold,
+  before vbp moved, as without the sense.
+- **Attempt 3, xpdk at w = 0.5u.** The same figures at ss_cold, and the
+  ripple figure rose by 0.004 points only, but ngspice stopped at the
+  release of the hold at ss_hot ('timestep too small' on ibias). xpdk is
+  w = 2u, which ran at every corner.
+- **Sign-off.** In the clean-clone CI run of f848489 row wells_trip read
+  183.1, 182.0, 154.6, 224.4 and 169.0 mV at tt, ss_cold, ss_hot, ff_cold
+  and ff_hot, wells_brownout 308.5, 162.8, 119.8, 337.3 and 210.4 mV, and
+  wells_cycle 164.2, 267.1, 150.0, 172.6 and 122.8 mV. The mismatch draws
+  moved with the new device: thd_mc −44.43 dB (sample 2), thd_lp_mc
+  −39.38 dB (sample 2, n = 1, still pending) and pm_mc 52.55°. `make
+  test` took 2067 s on 8 cores, and brownout_trip 808 s of CPU time in
+  five runs, 6% of the total.
+- **The ota3 block bench lost an operating point.** In the same run the
+  op before the 2.2 MHz ac of n = 3 at ff_cold fell through gmin and
+  source stepping into ngspice's transient op and latched the hold, and
+  unit 3's phase read 178.6°. The gm rows passed, since the state's
+  1.9 MHz ac had converged. A .nodeset, as in ac.sp and ota3_gm.sp, put
+  the spread back at 0.105° to 0.267° (commit b61efad).
+
+The table below gives the worst forward bias of each case a few
+millivolts under its corner's trip point, before and after the fix, and
+how long after the supply reached the dip level the hold asserted. The
+collapsing ibias comes from vdd through a source whose current falls as
+tanh((vdd − v(ibias))/0.1 V).
+
+| corner, ibias | dip to | hold asserts after | before | after |
+|---|---|---|---|---|
+| ss_cold, following the supply | 0.63 V | 0.9 µs | 324.6 mV | 162.0 mV |
+| ss_cold, following the supply | 0.645 V | 2.2 µs | 484.2 mV | 188.9 mV |
+| ss_cold, following the supply | 0.65 V | 3.8 µs | 565.1 mV | 182.0 mV |
+| ss_cold, following the supply | 0.655 V | 9.9 µs | 632.9 mV | 177.9 mV |
+| ss_cold, collapsing | 0.705 V | 1.6 µs | 476.6 mV | 143.7 mV |
+| ss_cold, collapsing | 0.71 V | 2.3 µs | 577.7 mV | 138.6 mV |
+| ss_cold, collapsing | 0.715 V | 6.3 µs | 668.0 mV | 135.9 mV |
+| tt, following the supply | 0.542 V | 3.2 µs | 504.6 mV | 309.0 mV |
+| ss_hot, following the supply | 0.61 V | 15.2 µs | 202.1 mV | 175.8 mV |
+| ff_cold, following the supply | 0.472 V | 2.2 µs | 181.9 mV | 184.4 mV |
+| ff_hot, following the supply | 0.395 V | 18.0 µs | 197.8 mV | 197.5 mV |
+
+  With ibias following the supply the trip point lies between 0.655 and
+  0.658 V at ss_cold, 0.542 and 0.544 V at tt, 0.61 and 0.615 V at ss_hot,
+  0.472 and 0.475 V at ff_cold, and 0.395 and 0.40 V at ff_hot. At tt the
+  309.0 mV after the fix is OTA3's unit tail over z, as in the 0.55 V
+  brown-out at tt (308.5 mV), and not the hold's order.
