@@ -183,9 +183,10 @@ dip to 0.65 V does not trip the detector. With ibias following the supply,
 the trip point of a 20 µs dip lies between 0.655 and 0.658 V at ss_cold,
 0.542 and 0.544 V at tt, 0.61 and 0.615 V at ss_hot, 0.472 and 0.475 V at
 ff_cold, and 0.395 and 0.40 V at ff_hot. Dips a few millivolts under each,
-run by hand on the circuit of f848489, stay within 309.0 mV (tt), and dips just
-under the trip point with an ibias that collapses as the supply nears its
-pin stay within 143.7 mV at ss_cold (design notes, section 13).
+run by hand on the circuit of f848489 with the three blocks extracted, stay
+within 309.0 mV (tt), and dips just under the trip point with an ibias
+that collapses as the supply nears its pin stay within 143.7 mV at ss_cold
+(design notes, section 13).
 
 ### 4.2 Input range
 
