@@ -27,6 +27,8 @@ xsn    vbs    holdb  vbn  vss  sg13_lv_nmos  w=1u  l=0.13u ng=1
 * and n fell under ntl. In a dip to 0.55 V at ss_cold xpup cannot lift vbp
 * against the running reference: both lines stay up through the dip, and
 * the conveyors run on.
+* w=2u each: vbn at vss 0.35 us after vbp starts up (ss_cold, 0.65 V dip).
+* xpdk at w=0.5u stopped ngspice in the hold's release at ss_hot.
 xpdn   vbn    hold   pdk  vss  sg13_lv_nmos  w=2u  l=0.13u ng=1
 xpdk   pdk    vbp    vss  vss  sg13_lv_nmos  w=2u  l=0.13u ng=1
 xcbn   vbn    vss    cap_cmim                w=20u l=20u
